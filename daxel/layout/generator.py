@@ -1,0 +1,533 @@
+# ------------------------------------------------------------------------------
+# generator.py : row-cell layout from a recipe and the rule table
+# ------------------------------------------------------------------------------
+import importlib
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from daxel import tech
+
+RAILS = ("VDD", "VSS")
+
+
+class RecipeError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Recipe vocabulary
+# ------------------------------------------------------------------------------
+@dataclass
+class D:
+    """Diffusion slot: the nMOS and pMOS nets between two gates (None: no diffusion)."""
+    n: str | None
+    p: str | None = "same"
+    contact: bool = True
+    strap: bool = False
+    contacts: int = 1
+
+    def __post_init__(self):
+        if self.p == "same":
+            self.p = {"VSS": "VDD"}.get(self.n, self.n)
+
+
+@dataclass
+class G:
+    """Gate slot: gate nets and widths (um) of the nMOS and pMOS devices in one column."""
+    n: str | None
+    p: str | None = "same"
+    wn: float = 0.0
+    wp: float = 0.0
+    pad: tuple | None = None        # (y, dx, orientation) of the shared pad
+    pad_n: tuple | None = None      # split column: pad of the nMOS gate
+    pad_p: tuple | None = None      # split column: pad of the pMOS gate
+
+    def __post_init__(self):
+        if self.p == "same":
+            self.p = self.n
+
+
+@dataclass
+class Gap:
+    """Extra space (um) before the next slot."""
+    width: float
+
+
+@dataclass
+class Wire:
+    net: str
+    layer: str
+    points: list
+    width: float | None = None
+
+
+@dataclass
+class Via:
+    net: str
+    at: tuple
+    orientation: str = "v"
+
+
+@dataclass
+class Label:
+    net: str
+    at: tuple
+
+
+@dataclass
+class Placement:
+    """Slot coordinates after placement, in nm."""
+    d: list = field(default_factory=list)
+    g: list = field(default_factory=list)
+    width: int = 0
+
+
+# ------------------------------------------------------------------------------
+# Cell builder
+# ------------------------------------------------------------------------------
+class CellBuilder:
+    def __init__(self, recipe, rules=None, planning=False):
+        self.planning = planning
+        self.recipe = recipe
+        self.rules = rules or tech.load()
+        self.name = recipe.NAME
+        self.ports = dict(recipe.PINS)
+        self.nets = set(self.ports) | set(recipe.NETS)
+        for rail in RAILS:
+            if rail not in self.ports:
+                raise RecipeError(f"{self.name}: port {rail} is missing")
+        self.shapes = {}    # (layer name, net) -> db.Region
+        self.texts = []     # (layer name, text, x, y)
+
+        r = self.rules
+        half_tap = r.row("tap_height") // 2
+        self.height = r.row("height")
+        self.n_bottom = half_tap + r["pSD.c1"] + r["pSD.j"]
+        # Metal2 is drawn 10 nm over Mn.a so that a wire between two neighbouring tracks meets Mn.d
+        self.m2_width = r["Mn.a"] + 10
+        self.p_top = self.height - half_tap - r["pSD.d1"] - r["pSD.i"]
+
+    # helpers ---------------------------------------------------------------
+    def um(self, value):
+        return int(round(value * 1000))
+
+    def check_net(self, net, where):
+        if net not in self.nets:
+            raise RecipeError(f"{self.name}: unknown net {net!r} in {where}")
+
+    def add(self, layer, net, box):
+        self.rules.layer(layer)
+        left, bottom, right, top = box
+        if right <= left or top <= bottom:
+            raise RecipeError(f"{self.name}: empty {layer} shape {box} on {net}")
+        self.shapes.setdefault((layer, net), db.Region()).insert(db.Box(left, bottom, right, top))
+
+    # placement ---------------------------------------------------------------
+    def place(self):
+        r = self.rules
+        cont = r["Cnt.a"]
+        gate = r["Gat.a1"]
+        to_gate = cont // 2 + r["Cnt.f"] + gate // 2
+        break_pitch = cont + 2 * r["Cnt.c"] + r["Act.b"]
+        margin = 110 + r["Cnt.c"] + cont // 2
+        pitch = getattr(self.recipe, "PITCH", None)
+        if pitch is not None:
+            if self.um(pitch) < to_gate:
+                raise RecipeError(f"{self.name}: PITCH {pitch} is below the contacted minimum "
+                                  f"{to_gate / 1000}")
+            to_gate = self.um(pitch)
+        placement = Placement()
+        self.slots = []
+        x = None
+        for number, group in enumerate(self.recipe.COLUMNS):
+            if not group or not isinstance(group[0], D) or not isinstance(group[-1], D):
+                raise RecipeError(f"{self.name}: group {number} must start and end with a diffusion slot")
+            previous = None
+            for slot in group:
+                if isinstance(slot, Gap):
+                    x += self.um(slot.width)
+                    continue
+                if isinstance(slot, D):
+                    if previous is None:
+                        x = margin if x is None else x + break_pitch
+                    else:
+                        x += to_gate if slot.contact else (gate + r["Gat.b"]) // 2
+                    placement.d.append(x)
+                elif isinstance(slot, G):
+                    if not isinstance(previous, D):
+                        raise RecipeError(f"{self.name}: two gates without a diffusion slot between")
+                    x += to_gate if previous.contact else (gate + r["Gat.b"]) // 2
+                    placement.g.append(x)
+                else:
+                    raise RecipeError(f"{self.name}: unknown slot {slot!r}")
+                self.slots.append((slot, x, number))
+                previous = slot
+        site = r.row("site_width")
+        needed = x + margin
+        sites = getattr(self.recipe, "SITES", None)
+        if sites is None:
+            sites = -(-needed // site)
+        placement.width = sites * site
+        if placement.width < needed:
+            raise RecipeError(f"{self.name}: {sites} sites are narrower than the {needed / 1000} um needed")
+        if placement.width % site:
+            raise RecipeError(f"{self.name}: width {placement.width / 1000} um is not a multiple of "
+                              f"{site / 1000} um")
+        self.placement = placement
+        self.width = placement.width
+        return placement
+
+    # coordinates in recipes --------------------------------------------------
+    def x(self, spec):
+        if isinstance(spec, (int, float)):
+            return self.um(spec)
+        if isinstance(spec, tuple):
+            return self.x(spec[0]) + self.um(spec[1])
+        if isinstance(spec, str) and spec[:1] in "dg" and spec[1:].isdigit():
+            table = self.placement.d if spec[0] == "d" else self.placement.g
+            index = int(spec[1:])
+            if index >= len(table):
+                raise RecipeError(f"{self.name}: no slot {spec}")
+            return table[index]
+        raise RecipeError(f"{self.name}: x position {spec!r} not understood")
+
+    def y(self, spec, xspec):
+        if isinstance(spec, (int, float)):
+            return self.um(spec)
+        if spec in ("n", "p"):
+            if not (isinstance(xspec, str) and xspec.startswith("d")):
+                raise RecipeError(f"{self.name}: y {spec!r} needs a diffusion slot as x")
+            strip = self.strips.get((xspec, spec))
+            if strip is None:
+                raise RecipeError(f"{self.name}: slot {xspec} has no {spec} strip")
+            return strip[2]
+        raise RecipeError(f"{self.name}: y position {spec!r} not understood")
+
+    def point(self, spec):
+        xspec, yspec = spec
+        return self.x(xspec), self.y(yspec, xspec)
+
+    # devices ---------------------------------------------------------------
+    def draw_devices(self):
+        r = self.rules
+        cont = r["Cnt.a"]
+        gate = r["Gat.a1"]
+        self.strips = {}
+        slots = self.slots
+        d_index = 0
+        g_index = 0
+        self.devices = []
+
+        widths = {}    # slot position -> (wn, wp) of each gate
+        for slot, x, group in slots:
+            if isinstance(slot, G):
+                widths[x] = (self.um(slot.wn), self.um(slot.wp))
+
+        for position, (slot, x, group) in enumerate(slots):
+            if isinstance(slot, D):
+                neighbours = []
+                for step in (-1, 1):
+                    k = position + step
+                    if 0 <= k < len(slots) and slots[k][2] == group and isinstance(slots[k][0], G):
+                        neighbours.append(slots[k])
+                for row, net in (("n", slot.n), ("p", slot.p)):
+                    if net is None:
+                        continue
+                    self.check_net(net, f"diffusion slot d{d_index}")
+                    if row == "n" and net == "VDD" or row == "p" and net == "VSS":
+                        raise RecipeError(f"{self.name}: {net} in the {row} row at d{d_index}")
+                    heights = [widths[gx][0 if row == "n" else 1] for gs, gx, _ in neighbours
+                               if (gs.n if row == "n" else gs.p) is not None]
+                    heights = [h for h in heights if h > 0]
+                    if not heights:
+                        raise RecipeError(f"{self.name}: d{d_index} has {row} diffusion but no {row} device")
+                    if not slot.contact:
+                        if len(set(heights)) != 1 or len(heights) != 2:
+                            raise RecipeError(f"{self.name}: d{d_index} without contact needs two equal devices")
+                        continue
+                    height = min(heights)
+                    bottom, top = self.row_span(row, height)
+                    self.add("Activ", net, (x - cont // 2 - r["Cnt.c"], bottom, x + cont // 2 + r["Cnt.c"], top))
+                    self.draw_contacts(net, row, x, bottom, top, f"d{d_index}", slot.contacts)
+                if (slot.strap and slot.n == slot.p and slot.n not in RAILS and slot.n is not None
+                        and slot.contact):
+                    low = self.strips[(f"d{d_index}", "n")]
+                    high = self.strips[(f"d{d_index}", "p")]
+                    self.add("Metal1", slot.n, (x - cont // 2, low[1] - 1, x + cont // 2, high[0] + 1))
+                d_index += 1
+            elif isinstance(slot, G):
+                self.draw_gate(slot, x, position, g_index)
+                g_index += 1
+
+    def row_span(self, row, width):
+        if row == "n":
+            return self.n_bottom, self.n_bottom + width
+        return self.p_top - width, self.p_top
+
+    def draw_contacts(self, net, row, x, bottom, top, name, count=1):
+        r = self.rules
+        cont = r["Cnt.a"]
+        pitch = cont + r["Cnt.b"]
+        room = top - bottom - 2 * r["Cnt.c"]
+        if room < cont + (count - 1) * pitch:
+            raise RecipeError(f"{self.name}: {row} diffusion at {name} is too narrow for {count} contacts")
+
+        # contacts sit at the rail side so that the channel stays free for tracks
+        if row == "n":
+            first = bottom + r["Cnt.c"]
+        else:
+            first = top - r["Cnt.c"] - cont - (count - 1) * pitch
+        for k in range(count):
+            y = first + k * pitch
+            self.add("Cont", net, (x - cont // 2, y, x + cont // 2, y + cont))
+        low = first - r["M1.c1"]
+        high = first + (count - 1) * pitch + cont + r["M1.c1"]
+        centre = (low + high) // 2
+        if net == "VSS":
+            low = 0
+        if net == "VDD":
+            high = self.height
+        self.add("Metal1", net, (x - cont // 2, low, x + cont // 2, high))
+        self.strips[(name, row)] = (low, high, centre)
+
+    def draw_gate(self, slot, x, position, index):
+        r = self.rules
+        gate = r["Gat.a1"]
+        cap = r["Gat.c"]
+        name = f"g{index}"
+        devices = []
+        for row, net, width in (("n", slot.n, slot.wn), ("p", slot.p, slot.wp)):
+            if net is None:
+                continue
+            self.check_net(net, f"gate slot {name}")
+            if width <= 0:
+                raise RecipeError(f"{self.name}: {row} device at {name} has no width")
+            width = self.um(width)
+            if width < r["Act.a"]:
+                raise RecipeError(f"{self.name}: {row} device at {name} is narrower than Act.a")
+            bottom, top = self.row_span(row, width)
+            devices.append((row, net, bottom, top))
+            # diffusion under the gate, out to Act.c past each edge
+            reach = gate // 2 + r["Act.c"]
+            self.add("Activ", "", (x - reach, bottom, x + reach, top))
+            self.devices.append((row, net, x, width))
+
+        if self.planning and slot.pad is None and slot.pad_n is None and slot.pad_p is None:
+            return
+        if slot.n is not None and slot.n == slot.p:
+            pad = slot.pad or slot.pad_n
+            if pad is None and self.planning:
+                pad = (0,)
+            if pad is None:
+                raise RecipeError(f"{self.name}: gate {name} has no pad")
+            n_bottom = devices[0][2] - cap
+            p_top = devices[1][3] + cap
+            self.add("GatPoly", slot.n, (x - gate // 2, n_bottom, x + gate // 2, p_top))
+            self.draw_pad(slot.n, x, pad, name)
+            return
+        for row, net, bottom, top in devices:
+            pad = slot.pad_n if row == "n" else slot.pad_p
+            if pad is None and len(devices) == 1:
+                pad = slot.pad
+            if pad is None and self.planning:
+                continue
+            if pad is None:
+                raise RecipeError(f"{self.name}: {row} gate at {name} has no pad")
+            y = self.um(pad[0])
+            if row == "n":
+                self.add("GatPoly", net, (x - gate // 2, bottom - cap, x + gate // 2, max(top + cap, y)))
+            else:
+                self.add("GatPoly", net, (x - gate // 2, min(bottom - cap, y), x + gate // 2, top + cap))
+            self.draw_pad(net, x, pad, name)
+
+    def draw_pad(self, net, x, pad, name):
+        r = self.rules
+        cont = r["Cnt.a"]
+        gate = r["Gat.a1"]
+        y = self.um(pad[0])
+        dx = self.um(pad[1]) if len(pad) > 1 else 0
+        orientation = pad[2] if len(pad) > 2 else "v"
+        px = x + dx
+        if dx:
+            low, high = sorted((x, px))
+            self.add("GatPoly", net, (low - gate // 2, y - gate // 2, high + gate // 2, y + gate // 2))
+        half = cont // 2 + r["Cnt.d"]
+        self.add("GatPoly", net, (px - half, y - half, px + half, y + half))
+        self.add("Cont", net, (px - cont // 2, y - cont // 2, px + cont // 2, y + cont // 2))
+        cap = cont // 2 + r["M1.c1"]
+        if orientation == "h":
+            self.add("Metal1", net, (px - cap, y - cont // 2, px + cap, y + cont // 2))
+        else:
+            self.add("Metal1", net, (px - cont // 2, y - cap, px + cont // 2, y + cap))
+
+    # wiring ----------------------------------------------------------------
+    def draw_wires(self):
+        r = self.rules
+        for wire in getattr(self.recipe, "WIRES", []):
+            if isinstance(wire, Via):
+                self.check_net(wire.net, "via")
+                self.draw_via(wire)
+                continue
+            if not isinstance(wire, Wire):
+                raise RecipeError(f"{self.name}: unknown wiring item {wire!r}")
+            self.check_net(wire.net, "wire")
+            if wire.layer not in ("Metal1", "Metal2", "GatPoly"):
+                raise RecipeError(f"{self.name}: wires are drawn on Metal1, Metal2 or GatPoly, "
+                                  f"not {wire.layer!r}")
+            default = {"Metal1": r["M1.a"], "Metal2": self.m2_width, "GatPoly": r["Gat.a1"]}[wire.layer]
+            width = self.um(wire.width) if wire.width else default
+            points = [self.point(p) for p in wire.points]
+            if len(points) < 2:
+                raise RecipeError(f"{self.name}: wire on {wire.net} needs two points")
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                if x0 != x1 and y0 != y1:
+                    raise RecipeError(f"{self.name}: wire on {wire.net} is not Manhattan at "
+                                      f"({x0}, {y0})-({x1}, {y1})")
+                half = width // 2
+                self.add(wire.layer, wire.net, (min(x0, x1) - half, min(y0, y1) - half,
+                                                max(x0, x1) + half, max(y0, y1) + half))
+
+    def draw_via(self, via):
+        r = self.rules
+        x, y = self.point(via.at)
+        half = r["V1.a"] // 2
+        self.add("Via1", via.net, (x - half, y - half, x + half, y + half))
+        side = half + r["V1.c"]
+        cap = half + r["V1.c1"]
+        side2 = max(half + r["Mn.c"], self.m2_width // 2)
+        cap2 = half + r["Mn.c1"]
+        if isinstance(via.at[1], str):
+            # a lone contact strip under the via is below M1.d, so the landing grows to meet it
+            side = max(side, 150)
+            cap = max(cap, -(-r["M1.d"] // (4 * side)) + 10)
+        if via.orientation == "v":
+            self.add("Metal1", via.net, (x - side, y - cap, x + side, y + cap))
+            self.add("Metal2", via.net, (x - side2, y - cap2, x + side2, y + cap2))
+        else:
+            self.add("Metal1", via.net, (x - cap, y - side, x + cap, y + side))
+            self.add("Metal2", via.net, (x - cap2, y - side2, x + cap2, y + side2))
+
+    # row frame ---------------------------------------------------------------
+    def draw_frame(self):
+        r = self.rules
+        w = self.width
+        h = self.height
+        rail = r.row("rail_width") // 2
+        tap = r.row("tap_height") // 2
+        psd = r.row("psd_overhang")
+        well = r.row("nwell_overhang")
+        cont = r["Cnt.a"]
+        site = r.row("site_width")
+
+        self.add("Metal1", "VSS", (0, -rail, w, rail))
+        self.add("Metal1", "VDD", (0, h - rail, w, h + rail))
+        self.add("Activ", "VSS", (0, -tap, w, tap))
+        self.add("Activ", "VDD", (0, h - tap, w, h + tap))
+        self.add("pSD", "", (-psd, -tap - r["pSD.c1"], w + psd, tap + r["pSD.c1"]))
+        for k in range(w // site):
+            centre = k * site + site // 2
+            self.add("Cont", "VSS", (centre - cont // 2, -cont // 2, centre + cont // 2, cont // 2))
+            self.add("Cont", "VDD", (centre - cont // 2, h - cont // 2, centre + cont // 2, h + cont // 2))
+
+        well_bottom = r.row("nwell_bottom")
+        self.add("NWell", "", (-well, well_bottom, w + well, h + tap + r["NW.e"]))
+        self.add("pSD", "", (-psd, well_bottom, w + psd, h - tap - r["pSD.d1"]))
+        self.add("prBoundary", "", (0, 0, w, h))
+        self.texts.append(("Metal1_txt", "VSS", w // 2, 0))
+        self.texts.append(("Metal1_txt", "VDD", w // 2, h))
+
+    def draw_labels(self):
+        for label in getattr(self.recipe, "LABELS", []):
+            self.check_net(label.net, "label")
+            x, y = self.point(label.at)
+            self.texts.append(("Metal1_txt", label.net, x, y))
+        labelled = {text for _, text, _, _ in self.texts}
+        for port in self.ports:
+            if port not in labelled:
+                raise RecipeError(f"{self.name}: port {port} has no label")
+
+    def close_notches(self):
+        # gaps between two shapes of one net (a via landing beside a strip) are notches
+        # to the deck, so each net's metal is closed by half the spacing rule
+        for layer, rule in (("Metal1", "M1.b"), ("Metal2", "Mn.b")):
+            half = self.rules[rule] // 2
+            for (name, net), region in list(self.shapes.items()):
+                if name == layer and net:
+                    closed = region.merged().sized(half).sized(-half)
+                    self.shapes[(name, net)] = closed | region
+
+    # own checks --------------------------------------------------------------
+    def check(self):
+        by_layer = {}
+        for (layer, net), region in self.shapes.items():
+            if net:
+                by_layer.setdefault(layer, []).append((net, region.merged()))
+        conducting = ("Metal1", "Metal2", "GatPoly", "Cont", "Via1")
+        for layer in conducting:
+            entries = by_layer.get(layer, [])
+            for i, (net_a, region_a) in enumerate(entries):
+                for net_b, region_b in entries[i + 1:]:
+                    if not (region_a.sized(1) & region_b).is_empty():
+                        box = (region_a.sized(1) & region_b).bbox()
+                        raise RecipeError(f"{self.name}: {net_a} and {net_b} touch on {layer} at "
+                                          f"({box.left / 1000}, {box.bottom / 1000})")
+        for _, text, x, y in self.texts:
+            region = self.shapes.get(("Metal1", text))
+            if region is None or not region.merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))):
+                raise RecipeError(f"{self.name}: label {text} does not sit on its own Metal1")
+        used = {net for (_, net) in self.shapes if net}
+        for net in self.nets:
+            if net not in used:
+                raise RecipeError(f"{self.name}: net {net} is declared but never drawn")
+
+    # output ----------------------------------------------------------------
+    def build(self):
+        self.place()
+        self.draw_frame()
+        self.draw_devices()
+        self.draw_wires()
+        self.draw_labels()
+        self.close_notches()
+        self.check()
+        return self
+
+    def write_into(self, layout):
+        cell = layout.create_cell(self.name)
+        merged = {}
+        for (layer, net), region in self.shapes.items():
+            merged.setdefault(layer, db.Region()).insert(region)
+            if layer == "Metal1" and net in self.ports:
+                # the pin is the labelled Metal1 piece; pieces joined only through Metal2 stay inner metal
+                points = db.Region()
+                for _, text, x, y in self.texts:
+                    if text == net:
+                        points.insert(db.Box(x - 1, y - 1, x + 1, y + 1))
+                pin = region.merged().interacting(points)
+                merged.setdefault("Metal1_pin", db.Region()).insert(pin)
+        for layer, region in merged.items():
+            number, datatype = self.rules.layer(layer)
+            index = layout.layer(number, datatype)
+            shapes = region.merged() if layer != "prBoundary" else region
+            cell.shapes(index).insert(shapes)
+        for layer, text, x, y in self.texts:
+            number, datatype = self.rules.layer(layer)
+            cell.shapes(layout.layer(number, datatype)).insert(db.Text(text, db.Trans(x, y)))
+        return cell
+
+
+def recipe(name):
+    try:
+        return importlib.import_module(f"daxel.cells.{name}")
+    except ModuleNotFoundError:
+        raise RecipeError(f"no recipe daxel/cells/{name}.py") from None
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def build_cell(name, rules=None):
+    return CellBuilder(recipe(name), rules).build()

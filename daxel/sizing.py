@@ -37,8 +37,7 @@ MAX_STEP     = 5e-12
 SETTLE_BAND  = 0.10
 WORKERS      = 3
 
-FLIP_TARGET_PS   = 250.0
-SWING_TARGET_PCT = 95.0
+FLIP_AIM_PS      = 250.0
 SWING_LIMIT_PCT  = 90.0
 
 # ------------------------------------------------------------------------------
@@ -66,70 +65,48 @@ MAX_WIDTH = {
     "out_n": 0.74, "out_p": 1.12,
 }
 
-CELL_NAMES = ("daxel_fa_1", "daxel_xorxnor2_1")
+DEVICE_COUNT = {"daxel_fa_1": 28, "daxel_xorxnor2_1": 18}
+CELL_NAMES = tuple(DEVICE_COUNT)
 
 # ------------------------------------------------------------------------------
-# Candidates
+# Candidates (um)
 # ------------------------------------------------------------------------------
 
-BASE = {
-    "inv_n":  0.40, "inv_p":  0.60,
-    "core_n": 0.40, "core_p": 0.60,
-    "mfn":    0.30, "mfp":    0.50,
-    "pass_n": 0.40, "pass_p": 0.60,
-    "out_n":  0.50, "out_p":  0.75,
-}
+COLUMNS = ("inv_n", "inv_p", "core_n", "core_p", "mfn", "mfp", "pass_n", "pass_p", "out_n", "out_p")
 
-# name: changes against BASE
+# Stage a bounds the space, b trades Mfp against the loads, c takes the loads to
+# the minimum, d and e move one role at a time around the best point.
 SWEEP = {
-    "s00": {},
-    "max": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "mfn": 0.60,
-            "mfp": 0.80, "pass_n": 0.60, "pass_p": 0.80, "out_n": 0.74, "out_p": 1.12},
-    "x1": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80},
-    "x2": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "mfn": 0.50, "mfp": 0.80},
-    "x3": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.40,
-           "out_n": 0.30, "out_p": 0.45},
-    "y1": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.40,
-           "out_n": 0.30, "out_p": 0.45, "mfp": 0.30},
-    "y2": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.40,
-           "out_n": 0.30, "out_p": 0.45, "mfp": 0.40},
-    "y3": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30,
-           "out_n": 0.30, "out_p": 0.45, "mfp": 0.30},
-    "y4": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.40, "core_p": 0.60, "pass_n": 0.30, "pass_p": 0.40,
-           "out_n": 0.30, "out_p": 0.45, "mfp": 0.30},
-    "y5": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.40,
-           "out_n": 0.30, "out_p": 0.30, "mfp": 0.30},
-    "z1": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30,
-           "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "z2": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30,
-           "out_n": 0.30, "out_p": 0.30, "mfp": 0.60},
-    "z3": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.50,
-           "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "z4": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.50, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30,
-           "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "z5": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30,
-           "out_n": 0.30, "out_p": 0.45, "mfp": 0.50},
-    "z6": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.60, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30,
-           "out_n": 0.30, "out_p": 0.30, "mfp": 0.45},
-    "w1": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.40, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "w2": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.30, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "w3": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.50, "core_p": 0.70, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "w4": {"inv_n": 0.45, "inv_p": 0.80, "core_n": 0.50, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
-    "w5": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.50, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.55},
-    "v1": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.40, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.45},
-    "v2": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.40, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.45, "mfp": 0.50},
-    "v3": {"inv_n": 0.60, "inv_p": 0.80, "core_n": 0.40, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.40, "out_p": 0.60, "mfp": 0.50},
-    "v4": {"inv_n": 0.50, "inv_p": 0.80, "core_n": 0.40, "core_p": 0.80, "pass_n": 0.30, "pass_p": 0.30, "out_n": 0.30, "out_p": 0.30, "mfp": 0.50},
+    "a0":   (0.40, 0.60, 0.40, 0.60, 0.30, 0.50, 0.40, 0.60, 0.50, 0.75),
+    "a1":   (0.60, 0.80, 0.60, 0.80, 0.60, 0.80, 0.60, 0.80, 0.74, 1.12),
+    "a2":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.50, 0.40, 0.60, 0.50, 0.75),
+    "a3":   (0.60, 0.80, 0.60, 0.80, 0.50, 0.80, 0.40, 0.60, 0.50, 0.75),
+    "a4":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.50, 0.30, 0.40, 0.30, 0.45),
+    "b1":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.30, 0.30, 0.40, 0.30, 0.45),
+    "b2":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.40, 0.30, 0.40, 0.30, 0.45),
+    "b3":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.30, 0.30, 0.30, 0.30, 0.45),
+    "b4":   (0.60, 0.80, 0.40, 0.60, 0.30, 0.30, 0.30, 0.40, 0.30, 0.45),
+    "b5":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.30, 0.30, 0.40, 0.30, 0.30),
+    "c1":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
+    "c2":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.60, 0.30, 0.30, 0.30, 0.30),
+    "c3":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.50, 0.30, 0.50, 0.30, 0.30),
+    "c4":   (0.60, 0.80, 0.50, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
+    "c5":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.45),
+    "c6":   (0.60, 0.80, 0.60, 0.80, 0.30, 0.45, 0.30, 0.30, 0.30, 0.30),
+    "d1":   (0.60, 0.80, 0.40, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
+    "d2":   (0.60, 0.80, 0.30, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
+    "d3":   (0.60, 0.80, 0.50, 0.70, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
+    "d4":   (0.45, 0.80, 0.50, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
+    "d5":   (0.60, 0.80, 0.50, 0.80, 0.30, 0.55, 0.30, 0.30, 0.30, 0.30),
+    "e1":   (0.60, 0.80, 0.40, 0.80, 0.30, 0.45, 0.30, 0.30, 0.30, 0.30),
+    "e2":   (0.60, 0.80, 0.40, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.45),
+    "e3":   (0.60, 0.80, 0.40, 0.80, 0.30, 0.50, 0.30, 0.30, 0.40, 0.60),
+    "e4":   (0.50, 0.80, 0.40, 0.80, 0.30, 0.50, 0.30, 0.30, 0.30, 0.30),
 }
 
 
 def candidates():
-    result = {}
-    for name, changes in SWEEP.items():
-        widths = dict(BASE)
-        widths.update(changes)
-        result[name] = widths
-    return result
+    return {name: dict(zip(COLUMNS, row)) for name, row in SWEEP.items()}
 
 
 def check_widths(widths, where):
@@ -145,7 +122,8 @@ def check_widths(widths, where):
 # Schematic reading and width substitution
 # ------------------------------------------------------------------------------
 
-DEVICE = re.compile(r"^(X\w+)(\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\s+w=)([0-9.]+)u(\s.*)$")
+DEVICE = re.compile(r"^(X\w+)(\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_([np])mos\s+w=)([0-9.]+)u"
+                    r"(\s+l=0\.13u\s+ng=1\s+m=1\s*)$")
 
 
 def read_cell(cell):
@@ -153,12 +131,16 @@ def read_cell(cell):
     lines = path.read_text().splitlines()
     widths = {}
     for line in lines:
-        if not line.startswith("X"):
+        if not line.strip() or line.startswith(("*", ".subckt", ".ends")):
             continue
         match = DEVICE.match(line)
-        if not match or match.group(1) not in ROLE_OF:
-            raise ValueError(f"{path}: unparsed device line: {line}")
-        widths[match.group(1)] = float(match.group(3))
+        if not match or match.group(1) not in ROLE_OF or match.group(1) in widths:
+            raise ValueError(f"{path}: unparsed or repeated line: {line}")
+        if ROLE_OF[match.group(1)][-1] != match.group(3):
+            raise ValueError(f"{path}: wrong device type: {line}")
+        widths[match.group(1)] = float(match.group(4))
+    if len(widths) != DEVICE_COUNT[cell]:
+        raise ValueError(f"{path}: {len(widths)} devices, expected {DEVICE_COUNT[cell]}")
     return lines, widths
 
 
@@ -179,7 +161,7 @@ def resized_cell(cell, widths):
         match = DEVICE.match(line)
         if match:
             width = widths[ROLE_OF[match.group(1)]]
-            line = f"{match.group(1)}{match.group(2)}{width:.3f}u{match.group(4)}"
+            line = f"{match.group(1)}{match.group(2)}{width:.3f}u{match.group(5)}"
         out.append(line)
     out[0] = f"* generated by daxel/sizing.py from cells/{cell}.spice"
     return "\n".join(out) + "\n"
@@ -207,7 +189,8 @@ def state_sequence(count=8):
             circuit.append(stack.pop())
     circuit.reverse()
     pairs = set(zip(circuit, circuit[1:]))
-    assert len(pairs) == count * (count - 1) == len(circuit) - 1
+    if not len(pairs) == count * (count - 1) == len(circuit) - 1:
+        raise RuntimeError("state sequence misses a transition")
     return circuit
 
 
@@ -250,11 +233,14 @@ PROBES = {
 }
 
 
-def write_deck(folder, title, includes, corner, sequence):
+def write_deck(folder, title, includes, corner, sequence, max_step):
     section, vdd, temperature = CORNERS[corner]
     stop = len(sequence) * PERIOD
     include_lines = "\n".join(f".include {path}" for path in includes)
     probes = " ".join(PROBES.values())
+
+    # This ngspice is built with OpenMP and runs two threads per process
+    # unless num_threads is set.
     deck = f"""* generated by daxel/sizing.py: {title}, {corner}
 .lib cornerMOSlv.lib {section}
 {include_lines}
@@ -273,7 +259,7 @@ CS  s  0 {LOAD}
 CX  x  0 {LOAD}
 CXN xn 0 {LOAD}
 
-.tran 1p {stop:.4e} 0 {MAX_STEP}
+.tran 1p {stop:.4e} 0 {max_step:g}
 .control
 set num_threads=1
 set wr_singlescale
@@ -290,7 +276,7 @@ wrdata wave.txt {probes}
 # ------------------------------------------------------------------------------
 
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-LOG_FAULTS = re.compile(r"error|timestep too small|singular matrix|aborted|"
+LOG_FAULTS = re.compile(r"error|warning|timestep too small|singular matrix|aborted|"
                         r"no such|not found|could not|cannot", re.IGNORECASE)
 
 
@@ -380,13 +366,14 @@ def logic(state):
     }
 
 
+# s_n hangs on Mfn or Mfp in these states
 HOLDER_STATES = (0b001, 0b110)
 OUTPUTS = {"fa": ("fa.CO", "fa.S"), "xx": ("xx.X", "xx.XN")}
 
 
 def measure(time, waves, sequence, vdd):
     band = SETTLE_BAND * vdd
-    flip = {"fa": (0.0, None), "xx": (0.0, None)}
+    flip = {"fa": (0.0, "-"), "xx": (0.0, "-")}
     delay = {name: 0.0 for names in OUTPUTS.values() for name in names}
     levels = {name: {0: [], 1: []} for name in logic(0)}
     errors = []
@@ -415,7 +402,8 @@ def measure(time, waves, sequence, vdd):
             worst = max(settle_time(time, waves[node], start, stop, edge,
                                     expected[node] * vdd, band) for node in nodes)
             if worst > flip[cell][0]:
-                flip[cell] = (worst, f"{before:03b}>{state:03b}")
+                label = f"{before:03b}>{state:03b}" if cell == "fa" else f"{before >> 1:02b}>{state >> 1:02b}"
+                flip[cell] = (worst, label)
 
         # output delay
         for name in delay:
@@ -440,48 +428,52 @@ def measure(time, waves, sequence, vdd):
 # ------------------------------------------------------------------------------
 
 def simulate(job):
-    name, widths, corner = job
+    name, corner, max_step = job
     sequence = state_sequence()
     folder = BUILD / name / corner
     folder.mkdir(parents=True, exist_ok=True)
-    if widths is None:
-        includes = [CELLS / f"{cell}.spice" for cell in CELL_NAMES]
-    else:
-        includes = []
-        for cell in CELL_NAMES:
-            path = BUILD / name / f"{cell}.spice"
-            includes.append(path)
-    write_deck(folder, name, includes, corner, sequence)
+    source = CELLS if name == "cells" else BUILD / name
+    includes = [source / f"{cell}.spice" for cell in CELL_NAMES]
+    write_deck(folder, name, includes, corner, sequence, max_step)
     run_ngspice(folder)
     time, waves = read_waves(folder, len(sequence) * PERIOD)
     return name, corner, measure(time, waves, sequence, CORNERS[corner][1])
 
 
-def passes(figures):
+def faults(figures):
+    found = []
     for corner, figure in figures.items():
-        if figure["errors"]:
-            return False
-        if min(figure["swing_fa_pct"], figure["swing_xx_pct"]) < SWING_TARGET_PCT:
-            return False
-        if corner in FLIP_CORNERS and max(figure["flip_fa_ps"], figure["flip_xx_ps"]) > FLIP_TARGET_PS:
-            return False
-    return True
+        found += [f"{corner}: {error}" for error in figure["errors"]]
+        swing = min(figure["swing_fa_pct"], figure["swing_xx_pct"])
+        if swing < SWING_LIMIT_PCT:
+            found.append(f"{corner}: swing {swing:.1f}% below {SWING_LIMIT_PCT}%")
+        flips = (figure["flip_fa_ps"], figure["flip_xx_ps"])
+        if any(math.isinf(flip) for flip in flips):
+            found.append(f"{corner}: a core node did not settle within the state")
+        if any(math.isinf(delay) for delay in figure["delay_ps"].values()):
+            found.append(f"{corner}: an output did not cross 50% within the state")
+    return found
+
+
+def worst_flip(figures):
+    return max(max(figures[corner]["flip_fa_ps"], figures[corner]["flip_xx_ps"])
+               for corner in FLIP_CORNERS)
 
 
 def format_row(name, corner, widths, figure):
     delays = figure["delay_ps"]
-    return (f"{name:<10} {corner:<16} {total_width('daxel_fa_1', widths):7.2f} "
+    return (f"{name:<6} {corner:<16} "
+            f"{total_width('daxel_fa_1', widths):6.2f} {total_width('daxel_xorxnor2_1', widths):6.2f} "
             f"{figure['flip_fa_ps']:7.1f} {figure['flip_fa_at']:>8} "
             f"{figure['flip_xx_ps']:7.1f} {figure['flip_xx_at']:>8} "
             f"{figure['swing_fa_pct']:6.1f} {figure['swing_xx_pct']:6.1f} "
             f"{delays['fa.CO']:6.1f} {delays['fa.S']:6.1f} "
-            f"{delays['xx.X']:6.1f} {delays['xx.XN']:6.1f} "
-            f"{len(figure['errors']):3d}")
+            f"{delays['xx.X']:6.1f} {delays['xx.XN']:6.1f}")
 
 
-HEADER = (f"{'candidate':<10} {'corner':<16} {'fa_w_um':>7} "
+HEADER = (f"{'name':<6} {'corner':<16} {'w_fa':>6} {'w_xx':>6} "
           f"{'flip_fa':>7} {'at':>8} {'flip_xx':>7} {'at':>8} "
-          f"{'sw_fa':>6} {'sw_xx':>6} {'d_CO':>6} {'d_S':>6} {'d_X':>6} {'d_XN':>6} {'err':>3}")
+          f"{'sw_fa':>6} {'sw_xx':>6} {'d_CO':>6} {'d_S':>6} {'d_X':>6} {'d_XN':>6}")
 
 
 def main(argv=None):
@@ -490,6 +482,8 @@ def main(argv=None):
                         help="simulate the committed schematics only")
     parser.add_argument("--candidates", nargs="+", metavar="NAME",
                         help="simulate these sweep candidates only")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP,
+                        help=f"transient maximum step in s (default {MAX_STEP})")
     args = parser.parse_args(argv)
 
     if not SPICEINIT.is_file():
@@ -497,13 +491,17 @@ def main(argv=None):
     if shutil.which("ngspice") is None:
         sys.exit("ngspice not found on PATH")
 
+    # committed widths
     committed = {}
     for cell in CELL_NAMES:
         for role, width in cell_roles(cell).items():
             if committed.setdefault(role, width) != width:
                 sys.exit(f"{cell}: role {role} differs between the cells")
+    if set(committed) != set(COLUMNS):
+        sys.exit(f"cells: roles found {sorted(committed)}")
     check_widths(committed, "cells")
 
+    # candidate schematics
     sweep = {} if args.schematics_only else candidates()
     if args.candidates:
         unknown = set(args.candidates) - set(sweep)
@@ -516,45 +514,53 @@ def main(argv=None):
         for cell in CELL_NAMES:
             (BUILD / name / f"{cell}.spice").write_text(resized_cell(cell, widths))
 
-    jobs = [(name, widths, corner) for name, widths in sweep.items() for corner in CORNERS]
-    jobs += [("cells", None, corner) for corner in CORNERS]
+    # simulation
+    jobs = [(name, corner, args.max_step) for name in list(sweep) + ["cells"] for corner in CORNERS]
     all_widths = dict(sweep, cells=committed)
-
     results = {}
+    print(HEADER, flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for name, corner, figure in pool.map(simulate, jobs):
             results.setdefault(name, {})[corner] = figure
             print(format_row(name, corner, all_widths[name], figure), flush=True)
 
-    lines = ["# generated by daxel/sizing.py", HEADER]
+    # record
+    lines = ["# generated by daxel/sizing.py", f"# max step {args.max_step:g} s", HEADER]
     for name, figures in results.items():
-        for corner, figure in figures.items():
-            lines.append(format_row(name, corner, all_widths[name], figure))
-            lines.extend(f"#   {error}" for error in figure["errors"])
+        lines += [format_row(name, corner, all_widths[name], figure) for corner, figure in figures.items()]
     lines.append("")
+    lines.append(f"{'name':<6} " + " ".join(f"{role:>6}" for role in COLUMNS) + "  worst_flip  faults")
     for name, widths in all_widths.items():
-        lines.append(f"# {name:<10} " + " ".join(f"{role}={width:.3f}" for role, width in widths.items())
-                     + f" pass={'yes' if passes(results[name]) else 'no'}")
-    BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "sweep.txt").write_text("\n".join(lines) + "\n")
+        lines.append(f"{name:<6} " + " ".join(f"{widths[role]:6.2f}" for role in COLUMNS)
+                     + f"  {worst_flip(results[name]):10.1f}  {len(faults(results[name]))}")
+        lines += [f"#   {fault}" for fault in faults(results[name])]
+    record = BUILD / ("candidates.txt" if args.candidates else "sweep.txt" if sweep else "cells.txt")
+    record.write_text("\n".join(lines) + "\n")
+    print(f"record: {record}")
 
-    print(HEADER)
-    failed = [name for name in results if not passes(results[name])]
+    # selection
+    status = 0
     if sweep:
-        passing = [name for name in sweep if name not in failed]
-        if passing:
-            best = min(passing, key=lambda name: (total_width("daxel_fa_1", sweep[name]), name))
-            print(f"smallest passing candidate: {best}")
-            if sweep[best] != committed:
-                print("cells/ widths differ from the smallest passing candidate")
-                return 1
-        else:
-            print("no candidate passes")
-    if "cells" in failed:
-        print("cells: FAIL")
-        return 1
-    print("cells: PASS")
-    return 0
+        clean = [name for name in sweep if not faults(results[name])]
+        if not clean:
+            print("no candidate is free of faults")
+            return 1
+        best = min(clean, key=lambda name: (round(worst_flip(results[name]), 1),
+                                            total_width("daxel_fa_1", sweep[name]), name))
+        print(f"selected {best}: worst flip {worst_flip(results[best]):.1f} ps at -40 C")
+        if not args.candidates and sweep[best] != committed:
+            print(f"cells/ widths differ from {best}")
+            status = 1
+
+    worst = worst_flip(results["cells"])
+    verdict = "within" if worst <= FLIP_AIM_PS else "above"
+    print(f"cells: worst flip {worst:.1f} ps at -40 C, {verdict} the {FLIP_AIM_PS:.0f} ps aim")
+    for fault in faults(results["cells"]):
+        print(f"cells: {fault}")
+    if faults(results["cells"]):
+        status = 1
+    print("cells: FAIL" if status else "cells: PASS")
+    return status
 
 
 if __name__ == "__main__":

@@ -9,35 +9,37 @@ PINS = {"A": "input", "B": "input", "X": "output", "XN": "output", "VDD": "power
 NETS = ["a_n", "b_n", "core_xor", "core_xnor"]
 
 PITCH = 0.42
+RAIL_PITCH = 0.42
 TRACKS = [1.10, 1.505, 1.91, 2.315, 2.72]
 T0, T1, T2, T3, T4 = TRACKS
+YN, YP = 0.63, 3.15
 
 # ------------------------------------------------------------------------------
 # Device widths (um)
 # ------------------------------------------------------------------------------
-INV_N, INV_P = 0.40, 0.60
-TG_N, TG_P = 0.40, 0.60
+INV_N, INV_P = 0.60, 0.80
+TG_N, TG_P = 0.40, 0.80
 MFN, MFP = 0.30, 0.50
-OUT_N, OUT_P = 0.50, 0.75
+OUT_N, OUT_P = 0.30, 0.30
 
 # ------------------------------------------------------------------------------
 # Columns
 # ------------------------------------------------------------------------------
 COLUMNS = [
     # input inverter A, holders, core
-    [D("a_n"), G("A", wn=INV_N, wp=INV_P, pad=(T0,)),
-     D("VSS"), G("core_xnor", "core_xor", wn=MFN, wp=MFP, pad_n=(T1,), pad_p=(T3,)),
-     D("core_xor", "core_xnor"), G("A", wn=TG_N, wp=TG_P, pad=(T0,)),
+    [D("a_n"), G("A", wn=INV_N, wp=INV_P, pad=(T1,)),
+     D("VSS"), G("core_xnor", "core_xor", wn=MFN, wp=MFP, pad_n=(T0,), pad_p=(T3,)),
+     D("core_xor", "core_xnor"), G("A", wn=TG_N, wp=TG_P, pad=(T0, T1,)),
      D("b_n"), G("a_n", wn=TG_N, wp=TG_P, pad=(T2,)),
      D("core_xnor", "core_xor"), G("b_n", wn=TG_N, wp=TG_P, pad=(T0,)),
      D("a_n"), G("B", wn=TG_N, wp=TG_P, pad=(T2,)),
      D("core_xor", "core_xnor")],
     # input inverter B, output X
     [D("b_n"), G("B", wn=INV_N, wp=INV_P, pad=(T2,)),
-     D("VSS"), G("core_xnor", wn=OUT_N, wp=OUT_P, pad=(T1,)),
+     D("VSS"), G("core_xnor", wn=OUT_N, wp=OUT_P, pad=(T1, T4,)),
      D("X")],
     # output XN
-    [D("XN"), G("core_xor", wn=OUT_N, wp=OUT_P, pad=(T1,)),
+    [D("XN"), G("core_xor", wn=OUT_N, wp=OUT_P, pad=(T3,)),
      D("VSS")],
 ]
 
@@ -47,66 +49,79 @@ COLUMNS = [
 PLAN_EXTRA = [("X", "m1", 15, 0), ("X", "m1", 17, 0), ("XN", "m1", 18, 0), ("XN", "m1", 20, 0)]
 
 WIRES = [
-    Wire("A", "Metal1", [("g0", T0), ("g2", T0)]),
+    Wire("A", "Metal1", [("g0", T1), ("g2", T1)]),
+    Wire("A", "Metal1", [("g2", T0), ("g2", T1)]),
     Wire("B", "Metal1", [("g5", T2), ("g6", T2)]),
     Wire("X", "Metal1", [("d8", T0), ("d9", T0)]),
-    Wire("X", "Metal2", [("d9", "n"), ("d9", "p")]),
-    Via("X", ("d9", "n")),
+    Wire("X", "Metal1", [("d9", YN), ("d9", T0)]),
+    Wire("X", "Metal2", [("d9", T0), ("d9", YP)]),
     Via("X", ("d9", T0)),
     Via("X", ("d9", "p")),
     Wire("XN", "Metal1", [("d10", T0), ("d11", T0)]),
-    Wire("XN", "Metal2", [("d10", "n"), ("d10", "p")]),
-    Via("XN", ("d10", "n")),
-    Via("XN", ("d10", T0)),
-    Via("XN", ("d10", "p")),
-    Wire("a_n", "Metal1", [("d0", T2), ("d5", T2)]),
-    Wire("a_n", "Metal1", [("d0", "n"), ("d0", "p")]),
-    Wire("a_n", "Metal2", [("d5", "n"), ("d5", "p")]),
+    Wire("XN", "Metal1", [("d10", T4), ("d11", T4)]),
+    Wire("XN", "Metal1", [("d10", YN), ("d10", T0)]),
+    Wire("XN", "Metal1", [("d10", T4), ("d10", YP)]),
+    Wire("XN", "Metal1", [("d11", T0), ("d11", T4)]),
+    Wire("a_n", "Metal1", [("d1", T2), ("d5", T2)]),
+    Wire("a_n", "Metal1", [("g4", T4), ("d5", T4)]),
+    Wire("a_n", "Metal1", [("g4", T2), ("g4", T4)]),
+    Wire("a_n", "Metal1", [("d5", T4), ("d5", YP)]),
+    Wire("a_n", "Metal2", [("g4", YN), ("d5", YN)]),
+    Wire("a_n", "Metal2", [("d0", T2), ("d1", T2)]),
+    Wire("a_n", "Metal2", [("g4", T2), ("d5", T2)]),
+    Wire("a_n", "Metal2", [("d0", YN), ("d0", YP)]),
+    Via("a_n", ("d0", "n")),
+    Via("a_n", ("d0", "p")),
+    Via("a_n", ("d1", T2)),
+    Wire("a_n", "Metal2", [("g4", YN), ("g4", T2)]),
     Via("a_n", ("d5", "n")),
     Via("a_n", ("d5", T2)),
-    Via("a_n", ("d5", "p")),
     Wire("b_n", "Metal1", [("d3", T0), ("d7", T0)]),
-    Wire("b_n", "Metal1", [("d7", "n"), ("d7", T0)]),
-    Wire("b_n", "Metal2", [("d3", "n"), ("d3", "p")]),
-    Via("b_n", ("d3", "n")),
-    Via("b_n", ("d3", T0)),
-    Via("b_n", ("d3", "p")),
-    Wire("b_n", "Metal2", [("d7", T0), ("d7", "p")]),
+    Wire("b_n", "Metal1", [("d3", YN), ("d3", T1)]),
+    Wire("b_n", "Metal1", [("d3", T4), ("d3", YP)]),
+    Wire("b_n", "Metal1", [("d7", YN), ("d7", T0)]),
+    Wire("b_n", "Metal2", [("d3", T1), ("d3", T4)]),
+    Via("b_n", ("d3", T1)),
+    Via("b_n", ("d3", T4)),
+    Wire("b_n", "Metal2", [("d7", T0), ("d7", YP)]),
     Via("b_n", ("d7", T0)),
     Via("b_n", ("d7", "p")),
-    Wire("core_xnor", "Metal1", [("d1", T1), ("g7", T1)]),
-    Wire("core_xnor", "Metal1", [("d1", T4), ("d6", T4)]),
-    Wire("core_xnor", "Metal1", [("d1", T3), ("d1", T4)]),
-    Wire("core_xnor", "Metal1", [("d2", T4), ("d2", "p")]),
-    Wire("core_xnor", "Metal1", [("d6", T4), ("d6", "p")]),
-    Wire("core_xnor", "Metal2", [("d1", T1), ("d1", T3)]),
-    Via("core_xnor", ("d1", T1)),
-    Via("core_xnor", ("d1", T3)),
-    Wire("core_xnor", "Metal2", [("d4", "n"), ("d4", T1)]),
+    Wire("core_xnor", "Metal1", [("d0", T0), ("g1", T0)]),
+    Wire("core_xnor", "Metal1", [("d4", T1), ("g7", T1)]),
+    Wire("core_xnor", "Metal1", [("g2", T3), ("d4", T3)]),
+    Wire("core_xnor", "Metal1", [("d0", T4), ("g2", T4)]),
+    Wire("core_xnor", "Metal1", [("d6", T4), ("g7", T4)]),
+    Wire("core_xnor", "Metal1", [("d0", T0), ("d0", T4)]),
+    Wire("core_xnor", "Metal1", [("d2", T4), ("d2", YP)]),
+    Wire("core_xnor", "Metal1", [("g2", T3), ("g2", T4)]),
+    Wire("core_xnor", "Metal1", [("d6", T4), ("d6", YP)]),
+    Wire("core_xnor", "Metal2", [("d4", YN), ("d4", T3)]),
     Via("core_xnor", ("d4", "n")),
     Via("core_xnor", ("d4", T1)),
-    Wire("core_xor", "Metal1", [("d9", T2), ("g8", T2)]),
-    Wire("core_xor", "Metal1", [("g1", T3), ("d7", T3)]),
-    Wire("core_xor", "Metal1", [("d7", T4), ("d9", T4)]),
-    Wire("core_xor", "Metal1", [("d7", T3), ("d7", T4)]),
-    Wire("core_xor", "Metal1", [("d9", T2), ("d9", T4)]),
-    Wire("core_xor", "Metal1", [("g8", T1), ("g8", T2)]),
-    Wire("core_xor", "Metal2", [("d2", "n"), ("d2", T3)]),
+    Via("core_xnor", ("d4", T3)),
+    Wire("core_xor", "Metal1", [("g1", T3), ("d2", T3)]),
+    Wire("core_xor", "Metal1", [("d6", T3), ("g8", T3)]),
+    Wire("core_xor", "Metal2", [("d2", YN), ("g3", YN)]),
+    Wire("core_xor", "Metal2", [("d2", T2), ("g2", T2)]),
+    Wire("core_xor", "Metal2", [("g5", T3), ("d6", T3)]),
+    Wire("core_xor", "Metal2", [("g3", YP), ("g5", YP)]),
     Via("core_xor", ("d2", "n")),
+    Wire("core_xor", "Metal2", [("d2", T2), ("d2", T3)]),
     Via("core_xor", ("d2", T3)),
-    Wire("core_xor", "Metal2", [("d4", T3), ("d4", "p")]),
-    Via("core_xor", ("d4", T3)),
+    Wire("core_xor", "Metal2", [("g2", YN), ("g2", T2)]),
+    Wire("core_xor", "Metal2", [("g3", YN), ("g3", YP)]),
     Via("core_xor", ("d4", "p")),
-    Wire("core_xor", "Metal2", [("d6", "n"), ("d6", T3)]),
+    Wire("core_xor", "Metal2", [("g5", T3), ("g5", YP)]),
+    Wire("core_xor", "Metal2", [("d6", YN), ("d6", T3)]),
     Via("core_xor", ("d6", "n")),
     Via("core_xor", ("d6", T3)),
 ]
 
 LABELS = [
-    Label("A", ("g0", T0)),
+    Label("A", ("g0", T1)),
     Label("B", ("g6", T2)),
     Label("X", ("d8", T0)),
     Label("XN", ("d11", T0)),
     Label("core_xor", ("g1", T3)),
-    Label("core_xnor", ("d1", T1)),
+    Label("core_xnor", ("g1", T0)),
 ]

@@ -39,9 +39,9 @@ class G:
     p: str | None = "same"
     wn: float = 0.0
     wp: float = 0.0
-    pad: tuple | None = None        # (y, dx, orientation) of the shared pad
-    pad_n: tuple | None = None      # split column: pad of the nMOS gate
-    pad_p: tuple | None = None      # split column: pad of the pMOS gate
+    pad: tuple | None = None        # heights (um) of the contacted pads of a shared gate
+    pad_n: tuple | None = None      # split column: pads of the nMOS gate
+    pad_p: tuple | None = None      # split column: pads of the pMOS gate
 
     def __post_init__(self):
         if self.p == "same":
@@ -128,15 +128,29 @@ class CellBuilder:
         r = self.rules
         cont = r["Cnt.a"]
         gate = r["Gat.a1"]
-        to_gate = cont // 2 + r["Cnt.f"] + gate // 2
+        contacted = cont // 2 + r["Cnt.f"] + gate // 2
+        to_gate = contacted
         break_pitch = cont + 2 * r["Cnt.c"] + r["Act.b"]
         margin = 110 + r["Cnt.c"] + cont // 2
         pitch = getattr(self.recipe, "PITCH", None)
         if pitch is not None:
-            if self.um(pitch) < to_gate:
+            if self.um(pitch) < contacted:
                 raise RecipeError(f"{self.name}: PITCH {pitch} is below the contacted minimum "
-                                  f"{to_gate / 1000}")
+                                  f"{contacted / 1000}")
             to_gate = self.um(pitch)
+
+        rail_gate = min(contacted + 10, to_gate)
+        if getattr(self.recipe, "RAIL_PITCH", None) is not None:
+            rail_gate = max(self.um(self.recipe.RAIL_PITCH), contacted)
+
+        def spacing(slot):
+            # Rail slots carry nothing into the channel, so their gates sit near the contacted
+            # pitch. The extra 10 nm keeps a pad contact Cnt.e clear of a wider neighbour's Activ.
+            if not slot.contact:
+                return (gate + r["Gat.b"]) // 2
+            if slot.n in RAILS + (None,) and slot.p in RAILS + (None,):
+                return rail_gate
+            return to_gate
         placement = Placement()
         self.slots = []
         x = None
@@ -152,12 +166,12 @@ class CellBuilder:
                     if previous is None:
                         x = margin if x is None else x + break_pitch
                     else:
-                        x += to_gate if slot.contact else (gate + r["Gat.b"]) // 2
+                        x += spacing(slot)
                     placement.d.append(x)
                 elif isinstance(slot, G):
                     if not isinstance(previous, D):
                         raise RecipeError(f"{self.name}: two gates without a diffusion slot between")
-                    x += to_gate if previous.contact else (gate + r["Gat.b"]) // 2
+                    x += spacing(previous)
                     placement.g.append(x)
                 else:
                     raise RecipeError(f"{self.name}: unknown slot {slot!r}")
@@ -165,12 +179,14 @@ class CellBuilder:
                 previous = slot
         site = r.row("site_width")
         needed = x + margin
-        sites = getattr(self.recipe, "SITES", None)
-        if sites is None:
-            sites = -(-needed // site)
-        placement.width = sites * site
+        width = getattr(self.recipe, "WIDTH", None)
+        if width is not None:
+            placement.width = self.um(width)
+        else:
+            placement.width = -(-needed // site) * site
         if placement.width < needed:
-            raise RecipeError(f"{self.name}: {sites} sites are narrower than the {needed / 1000} um needed")
+            raise RecipeError(f"{self.name}: {placement.width / 1000} um is narrower than the "
+                              f"{needed / 1000} um needed")
         if placement.width % site:
             raise RecipeError(f"{self.name}: width {placement.width / 1000} um is not a multiple of "
                               f"{site / 1000} um")
@@ -316,50 +332,41 @@ class CellBuilder:
         if self.planning and slot.pad is None and slot.pad_n is None and slot.pad_p is None:
             return
         if slot.n is not None and slot.n == slot.p:
-            pad = slot.pad or slot.pad_n
-            if pad is None and self.planning:
-                pad = (0,)
-            if pad is None:
-                raise RecipeError(f"{self.name}: gate {name} has no pad")
+            pads = self.heights(slot.pad or slot.pad_n, name)
             n_bottom = devices[0][2] - cap
             p_top = devices[1][3] + cap
             self.add("GatPoly", slot.n, (x - gate // 2, n_bottom, x + gate // 2, p_top))
-            self.draw_pad(slot.n, x, pad, name)
+            self.draw_pads(slot.n, x, pads)
             return
         for row, net, bottom, top in devices:
-            pad = slot.pad_n if row == "n" else slot.pad_p
-            if pad is None and len(devices) == 1:
-                pad = slot.pad
-            if pad is None and self.planning:
-                continue
-            if pad is None:
-                raise RecipeError(f"{self.name}: {row} gate at {name} has no pad")
-            y = self.um(pad[0])
+            pads = slot.pad_n if row == "n" else slot.pad_p
+            if pads is None and len(devices) == 1:
+                pads = slot.pad
+            pads = self.heights(pads, f"{row} gate at {name}")
             if row == "n":
-                self.add("GatPoly", net, (x - gate // 2, bottom - cap, x + gate // 2, max(top + cap, y)))
+                self.add("GatPoly", net, (x - gate // 2, bottom - cap, x + gate // 2, max(top + cap, max(pads))))
             else:
-                self.add("GatPoly", net, (x - gate // 2, min(bottom - cap, y), x + gate // 2, top + cap))
-            self.draw_pad(net, x, pad, name)
+                self.add("GatPoly", net, (x - gate // 2, min(bottom - cap, min(pads)), x + gate // 2, top + cap))
+            self.draw_pads(net, x, pads)
 
-    def draw_pad(self, net, x, pad, name):
+    def heights(self, pads, name):
+        if pads is None:
+            raise RecipeError(f"{self.name}: {name} has no pad")
+        if isinstance(pads, (int, float)):
+            pads = (pads,)
+        return sorted(self.um(y) for y in pads)
+
+    def draw_pads(self, net, x, pads):
         r = self.rules
         cont = r["Cnt.a"]
-        gate = r["Gat.a1"]
-        y = self.um(pad[0])
-        dx = self.um(pad[1]) if len(pad) > 1 else 0
-        orientation = pad[2] if len(pad) > 2 else "v"
-        px = x + dx
-        if dx:
-            low, high = sorted((x, px))
-            self.add("GatPoly", net, (low - gate // 2, y - gate // 2, high + gate // 2, y + gate // 2))
         half = cont // 2 + r["Cnt.d"]
-        self.add("GatPoly", net, (px - half, y - half, px + half, y + half))
-        self.add("Cont", net, (px - cont // 2, y - cont // 2, px + cont // 2, y + cont // 2))
         cap = cont // 2 + r["M1.c1"]
-        if orientation == "h":
-            self.add("Metal1", net, (px - cap, y - cont // 2, px + cap, y + cont // 2))
-        else:
-            self.add("Metal1", net, (px - cont // 2, y - cap, px + cont // 2, y + cap))
+
+        # one poly plate under every pad of the column, so no notch opens between two of them
+        self.add("GatPoly", net, (x - half, pads[0] - half, x + half, pads[-1] + half))
+        for y in pads:
+            self.add("Cont", net, (x - cont // 2, y - cont // 2, x + cont // 2, y + cont // 2))
+            self.add("Metal1", net, (x - cont // 2, y - cap, x + cont // 2, y + cap))
 
     # wiring ----------------------------------------------------------------
     def draw_wires(self):

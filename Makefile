@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# Makefile : build, sign off and test the Daxel library
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CELLS   := daxel_xorxnor2_1 daxel_fa_1
+CONFIG  := signoff/daxel.toml
+SOURCES := $(wildcard daxel/layout/*.py daxel/cells/*.py daxel/tech/*)
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: all gds lef extract signoff report check lef-check test clean
+
+all: gds lef extract signoff report
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+gds: build/gds/daxel.gds
+
+build/gds/daxel.gds: $(SOURCES)
+	$(PYTHON) -m daxel.layout --out build/gds $(CELLS)
+
+lef: build/gds/daxel.gds
+	$(PYTHON) -m daxel.views.lef --gds build/gds/daxel.gds --out lef/daxel.lef $(CELLS)
+
+extract: build/gds/daxel.gds
+	signoff extract $(CONFIG) $(CELLS)
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff: build/gds/daxel.gds
+	signoff run $(CONFIG)
+
+report:
+	@$(PYTHON) -m daxel.report build/signoff/daxel/report.json signoff/pending
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+lef-check: build/gds/daxel.gds
+	@mkdir -p build/lef
+	$(PYTHON) -m daxel.views.lef --gds build/gds/daxel.gds --out build/lef/daxel.lef $(CELLS)
+	diff -u lef/daxel.lef build/lef/daxel.lef
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# each stage is timed for the CI log
+STAGE = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
+        echo "time $(1): $$(( $$(date +%s) - start )) s"
+
+check:
+	@$(call STAGE,gds)
+	@$(call STAGE,lef-check)
+	@$(call STAGE,signoff)
+	@$(call STAGE,test)
+
+clean:
+	rm -rf build

@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# test_generator.py : layout generator and library GDS
+# ------------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from daxel.cells import LIBRARY
+from daxel.layout import D, G, Label, Wire
+from daxel.layout.generator import CellBuilder, RecipeError, build_cell, new_layout
+
+# rails of sg13g2_stdcell as its LEF gives them (sg13g2_inv_1: VSS 0 -0.22 W 0.22, VDD 0 3.56 W 4)
+KIT_VSS = (-220, 220)
+KIT_VDD = (3560, 4000)
+
+
+def inverter(**changes):
+    recipe = dict(
+        NAME="t_inv",
+        PINS={"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"},
+        NETS=[],
+        PITCH=0.42,
+        COLUMNS=[[D("VSS"), G("A", wn=0.4, wp=0.6, pad=(1.9,)), D("Y")]],
+        WIRES=[Wire("Y", "Metal1", [("d1", "n"), ("d1", "p")]),
+               Wire("A", "Metal1", [("g0", 1.9), (0.2, 1.9)])],
+        LABELS=[Label("A", ("g0", 1.9)), Label("Y", ("d1", 1.9))],
+    )
+    recipe.update(changes)
+    return SimpleNamespace(**recipe)
+
+
+@pytest.fixture(scope="module")
+def library():
+    layout = new_layout()
+    builders = [build_cell(name) for name in LIBRARY]
+    for builder in builders:
+        builder.write_into(layout)
+    return layout, builders
+
+
+def region(layout, cell, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def test_small_cell_builds():
+    builder = CellBuilder(inverter()).build()
+    assert builder.width == 1440
+
+
+def test_library_has_no_nsd(library):
+    layout, _ = library
+    assert layout.find_layer(7, 0) is None or all(
+        region(layout, cell, 7, 0).is_empty() for cell in layout.each_cell())
+
+
+def test_rails_sit_where_the_kit_has_them(library):
+    layout, builders = library
+    for builder in builders:
+        cell = layout.cell(builder.name)
+        width = builder.width
+        metal = region(layout, cell, 8, 0)
+        for low, high in (KIT_VSS, KIT_VDD):
+            rail = db.Region(db.Box(0, low, width, high))
+            assert (rail - metal).is_empty(), builder.name
+            assert (metal & db.Region(db.Box(-1000, low, 0, high))).is_empty()
+        boundary = region(layout, cell, 189, 4).bbox()
+        assert (boundary.left, boundary.bottom, boundary.right, boundary.top) == (0, 0, width, 3780)
+        well = region(layout, cell, 31, 0).bbox()
+        assert (well.left, well.bottom, well.right) == (-240, 1750, width + 240)
+
+
+def test_widths_are_whole_sites(library):
+    _, builders = library
+    assert all(builder.width % 480 == 0 for builder in builders)
+
+
+def test_core_nodes_are_labelled_and_never_x(library):
+    layout, builders = library
+    for builder in builders:
+        cell = layout.cell(builder.name)
+        texts = {shape.text.string for shape in cell.shapes(layout.find_layer(8, 25)).each()}
+        assert {"core_xor", "core_xnor"} <= texts
+        assert not {"core_xor", "core_xnor"} & set(builder.ports)
+
+
+def test_unknown_layer_fails():
+    recipe = inverter(WIRES=[Wire("A", "Metal3", [("g0", 1.9), (0.2, 1.9)])])
+    with pytest.raises(RecipeError, match="Metal3"):
+        CellBuilder(recipe).build()
+
+
+def test_unknown_net_in_wire_fails():
+    recipe = inverter(WIRES=[Wire("Z", "Metal1", [("g0", 1.9), (0.2, 1.9)])])
+    with pytest.raises(RecipeError, match="unknown net 'Z'"):
+        CellBuilder(recipe).build()
+
+
+def test_unknown_net_in_column_fails():
+    recipe = inverter(COLUMNS=[[D("VSS"), G("C", wn=0.4, wp=0.6, pad=(1.9,)), D("Y")]])
+    with pytest.raises(RecipeError, match="unknown net 'C'"):
+        CellBuilder(recipe).build()
+
+
+def test_width_off_the_site_grid_fails():
+    with pytest.raises(RecipeError, match="not a multiple of 0.48"):
+        CellBuilder(inverter(WIDTH=1.50)).build()
+
+
+def test_width_on_the_site_grid_passes():
+    assert CellBuilder(inverter(WIDTH=1.92)).build().width == 1920
+
+
+def test_touching_nets_fail():
+    recipe = inverter(WIRES=[Wire("Y", "Metal1", [("d1", "n"), ("d1", "p")]),
+                             Wire("A", "Metal1", [("g0", 1.9), ("d1", 1.9)])])
+    with pytest.raises(RecipeError, match="touch on Metal1"):
+        CellBuilder(recipe).build()
+
+
+def test_label_off_its_metal_fails():
+    recipe = inverter(LABELS=[Label("A", ("g0", 2.6)), Label("Y", ("d1", 1.9))])
+    with pytest.raises(RecipeError, match="label A"):
+        CellBuilder(recipe).build()
+
+
+def test_missing_port_label_fails():
+    recipe = inverter(LABELS=[Label("A", ("g0", 1.9))])
+    with pytest.raises(RecipeError, match="port Y has no label"):
+        CellBuilder(recipe).build()
+
+
+def test_diagonal_wire_fails():
+    recipe = inverter(WIRES=[Wire("A", "Metal1", [("g0", 1.9), (0.2, 1.5)])])
+    with pytest.raises(RecipeError, match="Manhattan"):
+        CellBuilder(recipe).build()
+
+
+def test_gate_without_width_fails():
+    recipe = inverter(COLUMNS=[[D("VSS"), G("A", wn=0.4, pad=(1.9,)), D("Y")]])
+    with pytest.raises(RecipeError, match="no p device"):
+        CellBuilder(recipe).build()

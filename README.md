@@ -1,0 +1,34 @@
+# Daxel
+
+Daxel is an arithmetic add-on library for the IHP SG13G2 standard cells (sg13g2_stdcell). Its cells are drawn in
+the kit's 3.78 um rows on CoreSite, so that they abut kit cells in any order and flip. The first cells are an XOR/XNOR
+pair (daxel_xorxnor2_1) and a full adder (daxel_fa_1), both built on a transmission-gate XOR/XNOR core with restoring
+inputs and outputs.
+
+## Commands
+
+| Command      | What it does                                                                  |
+|--------------|-------------------------------------------------------------------------------|
+| `make`       | builds every view (GDS, LEF, extracted netlists), signs off and prints the report |
+| `make check` | rebuilds the views, checks the committed LEF against the rebuilt one, signs off and runs pytest |
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this workplace, beside KLayout (with its Python module),
+Magic, Netgen, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `make` runs `signoff run signoff/daxel.toml`. Only
+a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason.
+
+## Layout
+
+| Path                     | Contents                                                  |
+|--------------------------|-----------------------------------------------------------|
+| daxel/tech/sg13g2.toml   | layers and layout-rule values, under the kit's rule names |
+| daxel/layout             | generator (klayout.db)                                    |
+| daxel/cells              | one recipe for each cell                                  |
+| daxel/views              | LEF writer                                                |
+| cells                    | hand-written schematics                                   |
+| lef/daxel.lef            | LEF abstracts, generated from the layout                  |
+| signoff                  | sign-off configuration, locked limits, pending list       |
+| doc                      | sizing and design review                                  |
+| tests                    | pytest                                                    |

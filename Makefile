@@ -8,13 +8,17 @@ SOURCES := $(wildcard daxel/layout/*.py daxel/cells/*.py daxel/tech/*)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all gds lef extract signoff report check lef-check test clean
+.PHONY: all plan gds lef extract signoff report check lef-check test clean
 
 all: gds lef extract signoff report
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
+# rewrites the WIRES of each recipe from its columns; run after a change of columns or widths
+plan:
+	for cell in $(CELLS); do $(PYTHON) -m daxel.layout.plan $$cell --apply || exit 1; done
+
 gds: build/gds/daxel.gds
 
 build/gds/daxel.gds: $(SOURCES)

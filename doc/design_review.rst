@@ -231,8 +231,9 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
    | 7    | Booth encoder and selector                                                                           |
    +------+------------------------------------------------------------------------------------------------------+
 
-The coverage of each finding is given in table 4. Findings 7 and 19 are held in full by the checks
-of table 2. The sizing sweep covers findings 14 and 16 on the schematic only, and .ci/run covers the
+The coverage of each finding is given in table 4. Finding 7 is held in full by the checks of table
+2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 misses (52.6 um2, 29 sites, in run
+`signoff run signoff/daxel.toml`), so the goal stands open in signoff/pending. The sizing sweep covers findings 14 and 16 on the schematic only, and .ci/run covers the
 budget of finding 4 only for the steps that exist.
 
 .. table:: Table 4. Coverage of the findings
@@ -243,12 +244,12 @@ budget of finding 4 only for the steps that exist.
    | 1   | none yet                | Swing bench at slow_1p08V_m40C,            | 2    | release:bench:swing            |
    |     |                         | sf_1p08V_m40C and fs_1p08V_m40C            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 2   | none yet                | Models checks at the four Liberty corners  | 3    | release:models:liberty         |
+   | 2   | none yet                | Models checks at the four Liberty corners  | 3    | daxel:liberty                  |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 3   | none yet                | Test that every kit reference instance is  | 4    | release:block:adders           |
    |     |                         | an sg13g2 kit cell                         |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 4   | partly, .ci/run         | Step times for characterisation            | 3    | release:models:liberty         |
+   | 4   | partly, .ci/run         | Step times for characterisation            | 3    | daxel:liberty                  |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 5   | none yet                | rca8_energy against both kit adders        | 4    | release:bench:rca8_energy      |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
@@ -285,7 +286,7 @@ budget of finding 4 only for the steps that exist.
    | 18  | none yet                | signoff run signoff/study.toml with the    | 5    | release:bench:study,           |
    |     |                         | study flip bench                           |      | release:cell:study_fa10        |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 19  | daxel_fa_1.area_um2     | nothing                                    |      |                                |
+   | 19  | daxel_fa_1.area_um2     | A layout of at most 25 sites               | 1    | daxel:goals:daxel_fa_1.area_um2|
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
 
 doc/datasheet.rst, which must state the four completing devices of daxel_fa_1 for finding 15, is not

@@ -52,11 +52,15 @@ COLUMNS = [
      D("S")],
 ]
 
-PLAN_EXTRA = [("CO", "m1", 27, 0), ("CO", "m1", 29, 0), ("S", "m1", 29, 4), ("S", "m1", 31, 4)]
+PLAN_SEED = 4
+
+# output pins get a Metal1 bar over the rail slot beside them
+PIN_BARS = [("CO", "d15", "d16", T0), ("S", "d16", "d17", T4)]
 
 # ------------------------------------------------------------------------------
 # Wiring
 # ------------------------------------------------------------------------------
+# written by python3 -m daxel.layout.plan daxel_fa_1 --apply (seed 4)
 WIRES = [
     Wire("A", "Metal1", [("g0", T2), ("g2", T2)]),
     Wire("A", "Metal1", [("g0", T1), ("g0", T2)]),

@@ -46,8 +46,12 @@ COLUMNS = [
 # ------------------------------------------------------------------------------
 # Wiring
 # ------------------------------------------------------------------------------
-PLAN_EXTRA = [("X", "m1", 15, 0), ("X", "m1", 17, 0), ("XN", "m1", 18, 0), ("XN", "m1", 20, 0)]
+PLAN_SEED = 1
 
+# output pins get a Metal1 bar over the rail slot beside them
+PIN_BARS = [("X", "d8", "d9", T0), ("XN", "d10", "d11", T0)]
+
+# written by python3 -m daxel.layout.plan daxel_xorxnor2_1 --apply (seed 1)
 WIRES = [
     Wire("A", "Metal1", [("g0", T1), ("g2", T1)]),
     Wire("A", "Metal1", [("g2", T0), ("g2", T1)]),

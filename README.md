@@ -12,6 +12,9 @@ inputs and outputs.
 | `make`       | builds every view (GDS, LEF, extracted netlists), signs off and prints the report |
 | `make check` | rebuilds the views, checks the committed LEF against the rebuilt one, signs off and runs pytest |
 
+`make plan` rewrites the wiring of each recipe with the route planner (daxel/layout/plan.py). It is run
+by hand after a change of columns or widths, and a test holds the committed wiring to the planner's output.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, beside KLayout (with its Python module),
@@ -24,9 +27,11 @@ a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | Path                     | Contents                                                  |
 |--------------------------|-----------------------------------------------------------|
 | daxel/tech/sg13g2.toml   | layers and layout-rule values, under the kit's rule names |
-| daxel/layout             | generator (klayout.db)                                    |
+| daxel/layout             | generator (klayout.db) and route planner                  |
 | daxel/cells              | one recipe for each cell                                  |
 | daxel/views              | LEF writer                                                |
+| daxel/sizing.py          | schematic sizing sweep (doc/sizing.rst)                   |
+| daxel/report.py          | summary of the sign-off report and the open items         |
 | cells                    | hand-written schematics                                   |
 | lef/daxel.lef            | LEF abstracts, generated from the layout                  |
 | signoff                  | sign-off configuration, locked limits, pending list       |

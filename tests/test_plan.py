@@ -5,6 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from daxel.cells import LIBRARY
 from daxel.layout import D, G, Label, Via, Wire  # noqa: F401  (names used by eval)
 from daxel.layout.generator import CellBuilder
 from daxel.layout.plan import Grid, PlanError, pads, plan, wires
@@ -86,7 +87,7 @@ def test_split_gate_without_room_fails():
         planned(recipe)
 
 
-@pytest.mark.parametrize("name", ["daxel_xorxnor2_1", "daxel_fa_1"])
+@pytest.mark.parametrize("name", LIBRARY)
 def test_committed_wires_are_the_planner_output(name):
     import importlib
 

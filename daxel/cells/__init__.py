@@ -1,4 +1,4 @@
 # ------------------------------------------------------------------------------
 # __init__.py : cell recipes of the library
 # ------------------------------------------------------------------------------
-LIBRARY = ["daxel_xorxnor2_1", "daxel_fa_1"]
+LIBRARY = ["daxel_xorxnor2_1", "daxel_fa_1", "daxel_fa_2", "daxel_ha_1", "daxel_maj3_1"]

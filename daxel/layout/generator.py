@@ -25,7 +25,7 @@ class D:
     p: str | None = "same"
     contact: bool = True
     strap: bool = False
-    contacts: int = 1
+    contacts: int | tuple = 1       # per slot, or (nMOS row, pMOS row); 0 leaves the strip uncontacted
 
     def __post_init__(self):
         if self.p == "same":
@@ -265,7 +265,10 @@ class CellBuilder:
                     height = min(heights)
                     bottom, top = self.row_span(row, height)
                     self.add("Activ", net, (x - cont // 2 - r["Cnt.c"], bottom, x + cont // 2 + r["Cnt.c"], top))
-                    self.draw_contacts(net, row, x, bottom, top, f"d{d_index}", slot.contacts)
+                    count = slot.contacts
+                    if isinstance(count, tuple):
+                        count = count[0 if row == "n" else 1]
+                    self.draw_contacts(net, row, x, bottom, top, f"d{d_index}", count)
                 if (slot.strap and slot.n == slot.p and slot.n not in RAILS and slot.n is not None
                         and slot.contact):
                     low = self.strips[(f"d{d_index}", "n")]
@@ -286,19 +289,22 @@ class CellBuilder:
         cont = r["Cnt.a"]
         pitch = cont + r["Cnt.b"]
         room = top - bottom - 2 * r["Cnt.c"]
-        if room < cont + (count - 1) * pitch:
+        if count < 0:
+            raise RecipeError(f"{self.name}: {count} contacts at {name}")
+        if room < cont + (max(count, 1) - 1) * pitch:
             raise RecipeError(f"{self.name}: {row} diffusion at {name} is too narrow for {count} contacts")
 
         # contacts sit at the rail side so that the channel stays free for tracks
+        rows = max(count, 1)
         if row == "n":
             first = bottom + r["Cnt.c"]
         else:
-            first = top - r["Cnt.c"] - cont - (count - 1) * pitch
+            first = top - r["Cnt.c"] - cont - (rows - 1) * pitch
         for k in range(count):
             y = first + k * pitch
             self.add("Cont", net, (x - cont // 2, y, x + cont // 2, y + cont))
         low = first - r["M1.c1"]
-        high = first + (count - 1) * pitch + cont + r["M1.c1"]
+        high = first + (rows - 1) * pitch + cont + r["M1.c1"]
         centre = (low + high) // 2
         if net == "VSS":
             low = 0

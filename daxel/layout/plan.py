@@ -76,9 +76,10 @@ class Grid:
                         [("2", index, self.strip_p), ("1", index, self.strip_p)])
                 continue
             allowed = self.pad_tracks(activ, x)
-            if slot.n == slot.p:
-                self.terminals.setdefault(slot.n, []).append([("1", index, t) for t in allowed])
-                self.gates[index] = (slot.n, allowed)
+            if slot.n == slot.p or slot.n is None or slot.p is None:
+                net = slot.n or slot.p
+                self.terminals.setdefault(net, []).append([("1", index, t) for t in allowed])
+                self.gates[index] = (net, allowed)
             else:
                 self.splits.append((index, slot.n, slot.p, allowed))
         for net, start, end, track in getattr(recipe, "PIN_BARS", []):

@@ -1,0 +1,179 @@
+# ------------------------------------------------------------------------------
+# daxel_fa_2.py : full adder at twice the output drive
+# ------------------------------------------------------------------------------
+from daxel.layout import D, G, Label, Via, Wire
+
+NAME = "daxel_fa_2"
+
+PINS = {"A": "input", "B": "input", "CI": "input", "CO": "output", "S": "output",
+        "VDD": "power", "VSS": "ground"}
+NETS = ["a_n", "b_n", "ci_n", "core_xor", "core_xnor", "co_n", "s_n"]
+
+PITCH = 0.42
+RAIL_PITCH = 0.42
+TRACKS = [1.10, 1.505, 1.91, 2.315, 2.72]
+T0, T1, T2, T3, T4 = TRACKS
+YN, YP = 0.63, 3.15
+
+# ------------------------------------------------------------------------------
+# Device widths (um)
+# ------------------------------------------------------------------------------
+INV_N, INV_P = 0.60, 0.80
+TG_N, TG_P = 0.40, 0.80
+MFN, MFP = 0.30, 0.50
+PASS_N, PASS_P = 0.30, 0.30
+OUT_N, OUT_P = 0.60, 0.60
+
+# ------------------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------------------
+COLUMNS = [
+    # input inverters A and B, core
+    [D("a_n"), G("A", wn=INV_N, wp=INV_P, pad=(T2,)),
+     D("VSS"), G("B", wn=INV_N, wp=INV_P, pad=(T1,)),
+     D("b_n"), G("A", wn=TG_N, wp=TG_P, pad=(T2,)),
+     D("core_xor", "core_xnor"), G("B", wn=TG_N, wp=TG_P, pad=(T1,)),
+     D("a_n"), G("b_n", wn=TG_N, wp=TG_P, pad=(T0,)),
+     D("core_xnor", "core_xor"), G("a_n", wn=TG_N, wp=TG_P, pad=(T1, T2,)),
+     D("b_n")],
+    # carry pass stage
+    [D("ci_n", "a_n"), G("core_xor", "core_xor", wn=PASS_N, wp=PASS_P, pad=(T4,)),
+     D("co_n"), G("core_xnor", "core_xnor", wn=PASS_N, wp=PASS_P, pad=(T0, T3,)),
+     D("a_n", "ci_n")],
+    # input inverter CI, holders, sum pass stage
+    [D("ci_n"), G("CI", wn=INV_N, wp=INV_P, pad=(T2,)),
+     D("VSS"), G("core_xnor", "core_xor", wn=MFN, wp=MFP, pad_n=(T0,), pad_p=(T3,)),
+     D("core_xor", "core_xnor"), G("CI", wn=PASS_N, wp=PASS_P, pad=(T2,)),
+     D("s_n"), G("ci_n", wn=PASS_N, wp=PASS_P, pad=(T3,)),
+     D("core_xnor", "core_xor")],
+    # output inverters
+    [D("CO"), G("co_n", wn=OUT_N, wp=OUT_P, pad=(T2,)),
+     D("VSS"), G("s_n", wn=OUT_N, wp=OUT_P, pad=(T1, T3,)),
+     D("S")],
+]
+
+PLAN_SEED = 12
+
+# output pins get a Metal1 bar over the rail slot beside them
+PIN_BARS = [("CO", "d15", "d16", T0), ("S", "d16", "d17", T4)]
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+# written by python3 -m daxel.layout.plan daxel_fa_2 --apply (seed 12)
+WIRES = [
+    Wire("A", "Metal1", [("g0", T2), ("g2", T2)]),
+    Wire("B", "Metal1", [("g1", T1), ("g3", T1)]),
+    Wire("CI", "Metal1", [("g8", T2), ("g10", T2)]),
+    Wire("CO", "Metal1", [("d15", T0), ("d16", T0)]),
+    Wire("CO", "Metal1", [("d15", YN), ("d15", T0)]),
+    Wire("CO", "Metal2", [("d15", T0), ("d15", YP)]),
+    Via("CO", ("d15", T0)),
+    Via("CO", ("d15", "p")),
+    Wire("S", "Metal1", [("d16", T4), ("d17", T4)]),
+    Wire("S", "Metal1", [("d17", YN), ("d17", YP)]),
+    Wire("a_n", "Metal1", [("d4", T1), ("g5", T1)]),
+    Wire("a_n", "Metal1", [("g5", T2), ("d7", T2)]),
+    Wire("a_n", "Metal1", [("d0", T4), ("d4", T4)]),
+    Wire("a_n", "Metal1", [("d0", YN), ("d0", YP)]),
+    Wire("a_n", "Metal1", [("d4", T3), ("d4", YP)]),
+    Wire("a_n", "Metal1", [("g5", T1), ("g5", T2)]),
+    Wire("a_n", "Metal2", [("g6", YN), ("d9", YN)]),
+    Wire("a_n", "Metal2", [("d7", T2), ("g6", T2)]),
+    Wire("a_n", "Metal2", [("d4", YN), ("d4", T3)]),
+    Via("a_n", ("d4", "n")),
+    Via("a_n", ("d4", T1)),
+    Via("a_n", ("d4", T3)),
+    Wire("a_n", "Metal2", [("d7", T2), ("d7", YP)]),
+    Via("a_n", ("d7", T2)),
+    Via("a_n", ("d7", "p")),
+    Wire("a_n", "Metal2", [("g6", YN), ("g6", T2)]),
+    Via("a_n", ("d9", "n")),
+    Wire("b_n", "Metal1", [("d2", T0), ("d6", T0)]),
+    Wire("b_n", "Metal1", [("d2", YN), ("d2", T0)]),
+    Wire("b_n", "Metal1", [("d6", YN), ("d6", T0)]),
+    Wire("b_n", "Metal2", [("d2", T0), ("d2", YP)]),
+    Via("b_n", ("d2", T0)),
+    Via("b_n", ("d2", "p")),
+    Wire("b_n", "Metal2", [("d6", T0), ("d6", YP)]),
+    Via("b_n", ("d6", T0)),
+    Via("b_n", ("d6", "p")),
+    Wire("ci_n", "Metal1", [("d7", T1), ("g6", T1)]),
+    Wire("ci_n", "Metal1", [("g6", T2), ("d10", T2)]),
+    Wire("ci_n", "Metal1", [("g10", T3), ("g11", T3)]),
+    Wire("ci_n", "Metal1", [("d10", T4), ("g10", T4)]),
+    Wire("ci_n", "Metal1", [("d7", YN), ("d7", T1)]),
+    Wire("ci_n", "Metal1", [("g6", T1), ("g6", T2)]),
+    Wire("ci_n", "Metal1", [("g10", T3), ("g10", T4)]),
+    Wire("ci_n", "Metal2", [("d9", T3), ("d10", T3)]),
+    Wire("ci_n", "Metal2", [("d9", T4), ("d10", T4)]),
+    Wire("ci_n", "Metal2", [("d9", YP), ("d10", YP)]),
+    Wire("ci_n", "Metal2", [("d9", T3), ("d9", YP)]),
+    Via("ci_n", ("d9", "p")),
+    Wire("ci_n", "Metal2", [("d10", YN), ("d10", YP)]),
+    Via("ci_n", ("d10", "n")),
+    Via("ci_n", ("d10", T2)),
+    Via("ci_n", ("d10", T4)),
+    Via("ci_n", ("d10", "p")),
+    Wire("co_n", "Metal1", [("d8", T1), ("d13", T1)]),
+    Wire("co_n", "Metal1", [("d13", T2), ("g12", T2)]),
+    Wire("co_n", "Metal1", [("d8", YN), ("d8", T1)]),
+    Wire("co_n", "Metal1", [("d13", T1), ("d13", T2)]),
+    Wire("co_n", "Metal2", [("d8", T1), ("d8", YP)]),
+    Via("co_n", ("d8", T1)),
+    Via("co_n", ("d8", "p")),
+    Wire("core_xnor", "Metal1", [("g7", T0), ("d14", T0)]),
+    Wire("core_xnor", "Metal1", [("d5", T3), ("g7", T3)]),
+    Wire("core_xnor", "Metal1", [("d14", YN), ("d14", T0)]),
+    Wire("core_xnor", "Metal2", [("d11", T0), ("g9", T0)]),
+    Wire("core_xnor", "Metal2", [("g4", T1), ("d5", T1)]),
+    Wire("core_xnor", "Metal2", [("g4", T3), ("d5", T3)]),
+    Wire("core_xnor", "Metal2", [("d3", YP), ("g4", YP)]),
+    Wire("core_xnor", "Metal2", [("g9", YP), ("d12", YP)]),
+    Via("core_xnor", ("d3", "p")),
+    Wire("core_xnor", "Metal2", [("g4", T1), ("g4", YP)]),
+    Wire("core_xnor", "Metal2", [("d5", YN), ("d5", T1)]),
+    Via("core_xnor", ("d5", "n")),
+    Via("core_xnor", ("d5", T3)),
+    Via("core_xnor", ("d11", T0)),
+    Wire("core_xnor", "Metal2", [("g9", T0), ("g9", YP)]),
+    Via("core_xnor", ("d12", "p")),
+    Wire("core_xor", "Metal1", [("d3", T2), ("g4", T2)]),
+    Wire("core_xor", "Metal1", [("d9", T3), ("d12", T3)]),
+    Wire("core_xor", "Metal1", [("g4", T4), ("d9", T4)]),
+    Wire("core_xor", "Metal1", [("g4", T2), ("g4", T4)]),
+    Wire("core_xor", "Metal1", [("d5", T4), ("d5", YP)]),
+    Wire("core_xor", "Metal1", [("d9", T3), ("d9", T4)]),
+    Wire("core_xor", "Metal2", [("d12", T0), ("g10", T0)]),
+    Wire("core_xor", "Metal2", [("d12", T3), ("d14", T3)]),
+    Wire("core_xor", "Metal2", [("d3", YN), ("d3", T2)]),
+    Via("core_xor", ("d3", "n")),
+    Via("core_xor", ("d3", T2)),
+    Wire("core_xor", "Metal2", [("d12", YN), ("d12", T0)]),
+    Via("core_xor", ("d12", "n")),
+    Via("core_xor", ("d12", T3)),
+    Wire("core_xor", "Metal2", [("g10", T0), ("g10", T3)]),
+    Wire("core_xor", "Metal2", [("d14", T3), ("d14", YP)]),
+    Via("core_xor", ("d14", "p")),
+    Wire("s_n", "Metal1", [("d14", T1), ("g13", T1)]),
+    Wire("s_n", "Metal1", [("g12", T3), ("g13", T3)]),
+    Wire("s_n", "Metal1", [("d13", T4), ("g12", T4)]),
+    Wire("s_n", "Metal1", [("d13", T4), ("d13", YP)]),
+    Wire("s_n", "Metal1", [("g12", T3), ("g12", T4)]),
+    Wire("s_n", "Metal2", [("d13", T1), ("d14", T1)]),
+    Wire("s_n", "Metal2", [("d13", YN), ("d13", T1)]),
+    Via("s_n", ("d13", "n")),
+    Via("s_n", ("d14", T1)),
+]
+
+LABELS = [
+    Label("A", ("g0", T2)),
+    Label("B", ("g1", T1)),
+    Label("CI", ("g8", T2)),
+    Label("CO", ("d15", T0)),
+    Label("S", ("d16", T4)),
+    Label("core_xor", ("d3", T2)),
+    Label("core_xnor", ("g7", T0)),
+    Label("co_n", ("d8", T1)),
+    Label("s_n", ("d14", T1)),
+]

@@ -143,3 +143,27 @@ def test_gate_without_width_fails():
     recipe = inverter(COLUMNS=[[D("VSS"), G("A", wn=0.4, pad=(1.9,)), D("Y")]])
     with pytest.raises(RecipeError, match="no p device"):
         CellBuilder(recipe).build()
+
+
+def test_signal_pins_cross_two_metal2_tracks(library):
+    # a Via1 landing (0.29 um) must fit on the pin at two neighbouring Metal2 tracks (0.48 um pitch)
+    import importlib
+
+    layout, builders = library
+    misses = []
+    for builder in builders:
+        cell = layout.cell(builder.name)
+        tracks = [int(round(y * 1000)) for y in importlib.import_module(f"daxel.cells.{builder.name}").TRACKS]
+        pins = region(layout, cell, 8, 2).merged()
+        texts = {shape.text.string: shape.text.trans.disp
+                 for shape in cell.shapes(layout.find_layer(8, 25)).each()}
+        for port, kind in builder.ports.items():
+            if kind in ("power", "ground"):
+                continue
+            point = texts[port]
+            pin = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            found = any((db.Region(db.Box(480 * k - 145, y - 80, 480 * (k + 1) + 145, y + 80)) - pin).is_empty()
+                        for k in range(builder.width // 480 + 1) for y in tracks)
+            if not found:
+                misses.append(f"{builder.name}/{port}")
+    assert not misses, misses

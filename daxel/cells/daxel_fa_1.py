@@ -54,7 +54,7 @@ COLUMNS = [
 
 PLAN_SEED = 4
 
-# output pins get a Metal1 bar over the rail slot beside them
+# pins get a Metal1 bar that crosses two Metal2 tracks
 PIN_BARS = [("CO", "d15", "d16", T0), ("S", "d16", "d17", T4)]
 
 # ------------------------------------------------------------------------------

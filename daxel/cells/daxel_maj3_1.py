@@ -51,7 +51,7 @@ COLUMNS = [
 PLAN_SEED = 1
 
 # pins get a Metal1 bar that crosses two Metal2 tracks
-PIN_BARS = [("CO", "d13", "d14", T0), ("C", "d8", "d9", T1)]
+PIN_BARS = [("CO", "d12", "d14", T0), ("C", "d8", "d9", T1)]
 
 # ------------------------------------------------------------------------------
 # Wiring
@@ -63,7 +63,7 @@ WIRES = [
     Wire("A", "Metal1", [("d1", T0), ("d1", T1)]),
     Wire("B", "Metal1", [("g5", T1), ("g6", T1)]),
     Wire("C", "Metal1", [("d8", T1), ("d9", T1)]),
-    Wire("CO", "Metal1", [("d13", T0), ("d14", T0)]),
+    Wire("CO", "Metal1", [("d12", T0), ("d14", T0)]),
     Wire("CO", "Metal1", [("d13", YN), ("d13", T0)]),
     Wire("CO", "Metal2", [("d13", T0), ("d13", YP)]),
     Via("CO", ("d13", T0)),
@@ -158,7 +158,7 @@ LABELS = [
     Label("A", ("d1", T0)),
     Label("B", ("g5", T1)),
     Label("C", ("d8", T1)),
-    Label("CO", ("d13", T0)),
+    Label("CO", ("d12", T0)),
     Label("core_xor", ("d10", T1)),
     Label("core_xnor", ("g1", T1)),
     Label("co_n", ("d11", T1)),

@@ -48,7 +48,7 @@ COLUMNS = [
 # ------------------------------------------------------------------------------
 PLAN_SEED = 1
 
-# output pins get a Metal1 bar over the rail slot beside them
+# pins get a Metal1 bar that crosses two Metal2 tracks
 PIN_BARS = [("X", "d8", "d9", T0), ("XN", "d10", "d11", T0)]
 
 # written by python3 -m daxel.layout.plan daxel_xorxnor2_1 --apply (seed 1)

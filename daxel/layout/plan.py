@@ -197,6 +197,9 @@ def route(grid, terminals, rng, iterations, growth):
             first = pending.pop(0)
             tree.add(min(first, key=lambda node: cost(node, net, present)))
             while pending:
+                pending = [choices for choices in pending if not tree.intersection(choices)]
+                if not pending:
+                    break
                 targets = {}
                 for index, choices in enumerate(pending):
                     for node in choices:

@@ -200,6 +200,15 @@ coverage table cites. The tables name checks and do not record their results.
    +-------------------------+--------------------------------+----------------------------------------------------------+
    | .ci/run                 | CI                             | Prints the time of each step and the core count.         |
    +-------------------------+--------------------------------+----------------------------------------------------------+
+   | swing, flip benches     | signoff run signoff/daxel.toml | Levels 2 ns after each input change, and the settle time |
+   |                         |                                | of the core nodes and the sum node, after extraction.    |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | tests/test_swing_op.py  | python3 -m pytest              | Operating point of every cell and state within 20 mV of  |
+   |                         |                                | the swing bench's levels.                                |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | mfn_cut_swing,          | signoff run signoff/daxel.toml | The Mfn cut of tests/faults/mfn_cut.patch is caught by   |
+   | mfn_cut_lvs             |                                | the swing row and by LVS.                                |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
    | signoff/pending         | printed by CI                  | A release: row for every cell, bench and fault not built |
    |                         |                                | yet.                                                     |
    +-------------------------+--------------------------------+----------------------------------------------------------+
@@ -233,16 +242,17 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
 
 The coverage of each finding is given in table 4. Finding 7 is held in full by the checks of table
 2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 misses (52.6 um2, 29 sites, in run
-`signoff run signoff/daxel.toml`), so the goal stands open in signoff/pending. The sizing sweep covers findings 14 and 16 on the schematic only, and .ci/run covers the
-budget of finding 4 only for the steps that exist.
+`signoff run signoff/daxel.toml`), so the goal stands open in signoff/pending. The flip bench now measures findings 14 and 16
+after extraction, and the row misses its limit, so both stay open. .ci/run covers the budget of
+finding 4 only for the steps that exist.
 
 .. table:: Table 4. Coverage of the findings
 
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | No. | Covered now             | Still to add                               | Step | Pending row                    |
    +=====+=========================+============================================+======+================================+
-   | 1   | none yet                | Swing bench at slow_1p08V_m40C,            | 2    | release:bench:swing            |
-   |     |                         | sf_1p08V_m40C and fs_1p08V_m40C            |      |                                |
+   | 1   | swing bench             | nothing; xor_swing and out_swing pass at   |      |                                |
+   |     |                         | all six corners                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 2   | none yet                | Models checks at the four Liberty corners  | 3    | daxel:liberty                  |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
@@ -259,29 +269,30 @@ budget of finding 4 only for the steps that exist.
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 8   | none yet                | Sign-off routed on the block               | 4    | release:block:adders           |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 9   | none yet                | Sign-off faults                            | 2    | release:fault:mfn_cut_swing,   |
-   |     |                         |                                            |      | release:fault:mfn_cut_lvs      |
+   | 9   | faults mfn_cut_swing,   | nothing; both are caught                   |      |                                |
+   |     | mfn_cut_lvs             |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 10  | none yet                | Test of the energy bench against the       | 4    | release:bench:rca8_energy      |
    |     |                         | second method                              |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 11  | none yet                | Ideal-load test                            | 4    | release:bench:rca8_energy      |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 12  | none yet                | Test of the swing bench against the        | 2, 5 | release:bench:swing,           |
-   |     |                         | operating point, then the study_fa10 carry |      | release:bench:study            |
-   |     |                         | node                                       |      |                                |
+   | 12  | tests/test_swing_op.py  | the study_fa10 carry node                  | 5    | release:bench:study            |
+   |     | at typ_1p20V_25C        |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 13  | none yet                | Test of the delay bench against OpenSTA    | 4    | release:bench:rca8_delay       |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 14  | partly, sizing sweep    | Flip bench after extraction, then          | 2, 5 | release:bench:flip,            |
-   |     |                         | study_fa10 in the study                    |      | release:cell:study_fa10        |
+   | 14  | flip bench (not met)    | xor_flip is 581 ps against 400 ps after    | 2, 5 | daxel:spec:xor_flip,           |
+   |     |                         | extraction; study_fa10 in the study        |      | release:cell:study_fa10        |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 15  | none yet                | study_fa10b and its flip row in the study  | 5    | release:cell:study_fa10b,      |
    |     |                         |                                            |      | release:bench:study            |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 16  | partly, sizing sweep    | Flip bench after extraction                | 2    | release:bench:flip             |
+   | 16  | flip bench (not met)    | the sum node settles late with the rest of | 2    | daxel:spec:xor_flip            |
+   |     |                         | the flip                                   |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 17  | lvs                     | Swing bench on a cut Mfn                   | 2    | release:bench:swing            |
+   | 17  | lvs, swing bench, fault | nothing                                    |      |                                |
+   |     | mfn_cut_swing           |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 18  | none yet                | signoff run signoff/study.toml with the    | 5    | release:bench:study,           |
    |     |                         | study flip bench                           |      | release:cell:study_fa10        |

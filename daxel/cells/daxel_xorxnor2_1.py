@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # daxel_xorxnor2_1.py : XOR/XNOR pair, transmission-gate core
 # ------------------------------------------------------------------------------
+from daxel.cells.common import (INV_N, INV_P, MFN, MFP, PITCH, RAIL_PITCH, T0, T1, T2, T3, T4,  # noqa: F401
+                                TG_N, TG_P, TRACKS, YN, YP)
 from daxel.layout import D, G, Label, Via, Wire
 
 NAME = "daxel_xorxnor2_1"
@@ -8,18 +10,9 @@ NAME = "daxel_xorxnor2_1"
 PINS = {"A": "input", "B": "input", "X": "output", "XN": "output", "VDD": "power", "VSS": "ground"}
 NETS = ["a_n", "b_n", "core_xor", "core_xnor"]
 
-PITCH = 0.42
-RAIL_PITCH = 0.42
-TRACKS = [1.10, 1.505, 1.91, 2.315, 2.72]
-T0, T1, T2, T3, T4 = TRACKS
-YN, YP = 0.63, 3.15
-
 # ------------------------------------------------------------------------------
 # Device widths (um)
 # ------------------------------------------------------------------------------
-INV_N, INV_P = 0.60, 0.80
-TG_N, TG_P = 0.40, 0.80
-MFN, MFP = 0.30, 0.50
 OUT_N, OUT_P = 0.30, 0.30
 
 # ------------------------------------------------------------------------------

@@ -43,7 +43,7 @@ def edge_ns(state, came):
 
 
 class Case:
-    def __init__(self, folder, log="run.log"):
+    def __init__(self, folder, log="ngspice_run.txt"):
         self.folder = folder
         shutil.copy(CASES / "pair_waves.txt", folder / swing.DATA)
         shutil.copy(CASES / log, folder / swing.LOG)
@@ -247,7 +247,7 @@ def test_sum_node_counts_where_the_holders_carry_it():
 
 @pytest.mark.parametrize("evaluate", [swing.evaluate, flip.evaluate])
 def test_missing_waves_fail(tmp_path, evaluate):
-    shutil.copy(CASES / "run.log", tmp_path / swing.LOG)
+    shutil.copy(CASES / "ngspice_run.txt", tmp_path / swing.LOG)
     with pytest.raises(swing.BenchError, match="missing"):
         evaluate(tmp_path, VDD, CELLS, END_NS)
 
@@ -260,7 +260,7 @@ def test_missing_log_fails(case):
 
 @pytest.mark.parametrize("evaluate", [swing.evaluate, flip.evaluate])
 def test_timestep_too_small_fails(tmp_path, evaluate):
-    Case(tmp_path, "timestep.log")
+    Case(tmp_path, "ngspice_timestep.txt")
     with pytest.raises(swing.BenchError, match="timestep too small"):
         evaluate(tmp_path, VDD, CELLS, END_NS)
 

@@ -479,3 +479,310 @@ PDK_ROOT must point to the kit, and ngspice must be on the PATH. At most three n
 at once, and the full sweep of all four groups took about 13 minutes on the project machine. The
 command exits with status 1 when the committed schematics of a group show a fault, or when their
 widths differ from the candidate that the full sweep of that group selects.
+
+-------------------------
+6. Extracted flip study
+-------------------------
+
+The flip row of signoff/daxel.limits.toml (at most 400 ps over 30 mismatch samples at the three -40 C
+corners) misses on the extracted layout. This section estimates which width and wiring changes
+would bring the nominal flip at slow_1p08V_m40C under 360 ps, which leaves about 40 ps for mismatch.
+Every figure in it is an estimate from edited copies of the extracted netlists. No layout was drawn,
+extracted or checked for any of the changes.
+
+6.1 Method
+~~~~~~~~~~
+
+The deck is the swing deck (benches/swing.sp) as the sign-off tool writes it for each -40 C corner,
+with the kit's cornerMOSlv.lib sections without mismatch, the sign-off .spiceinit and the 10 ps
+maximum step of the bench. Only daxel_xorxnor2_1, daxel_fa_1 and daxel_fa_2 are instantiated. Their
+subcircuits are copied from the sign-off swing run
+(build/signoff/daxel/spec/swing/CORNER/cells.spice), which holds the netlists of build/extracted for
+the first two cells. The flip is read by benches/flip.py, so the band, the s_n rule and the
+transitions are those of the sign-off row. Every run was free of ngspice errors and warnings, and
+the core nodes and outputs kept 100% swing in all of them.
+
+The extracted devices carry no instance names, so each device is given its role from its
+connections. An edit multiplies the width of every device of a role by a factor, rounded to 5 nm,
+with 0.30 um as the floor. The as and ad values are scaled by the same ratio, because the diffusion
+length is kept, and ps and pd grow by twice the change in width, because Magic writes them around
+the whole diffusion. In a layout a wider device would also change the wiring, and a device of two
+fingers would share its drain diffusion. Neither effect is modelled. Wiring is edited by scaling the
+Cw capacitors of the netlist, either all of them or those on the named nets.
+
+6.2 Nominal figures
+~~~~~~~~~~~~~~~~~~~
+
+Table 13 compares the extracted netlists with the schematics on the same deck, and with the
+extracted netlists without their wiring capacitors.
+
+.. table:: Table 13. Nominal flip of the extracted and schematic netlists (ps)
+
+   +----------------------+-----------------+------------------+------------+------------+
+   | Netlist              | Corner          | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
+   +======================+=================+==================+============+============+
+   | Extracted            | slow_1p08V_m40C | 387.7            | 553.0      | 568.2      |
+   |                      +-----------------+------------------+------------+------------+
+   |                      | sf_1p08V_m40C   | 306.7            | 422.3      | 455.1      |
+   |                      +-----------------+------------------+------------+------------+
+   |                      | fs_1p08V_m40C   | 350.6            | 488.2      | 506.1      |
+   +----------------------+-----------------+------------------+------------+------------+
+   | Extracted, no wiring | slow_1p08V_m40C | 171.8            | 244.0      | 282.4      |
+   +----------------------+-----------------+------------------+------------+------------+
+   | Schematic            | slow_1p08V_m40C | 210.8            | 298.5      | 354.4      |
+   +----------------------+-----------------+------------------+------------+------------+
+
+The nominal runs lie inside the sign-off samples, whose worst flip spans 555.2 to 594.5 ps at
+slow_1p08V_m40C, 430.9 to 488.3 ps at sf_1p08V_m40C and 494.7 to 530.8 ps at fs_1p08V_m40C
+(build/signoff/daxel/spec/values.csv). The worst sample is at most 33 ps above the nominal run of
+its corner. At slow_1p08V_m40C daxel_fa_1 is limited by core_xor when (0, 1, 1) or (1, 0, 1) is
+entered from (0, 0, 1), at 553.0 ps and 551.8 ps. Without wiring capacitors the extracted cells are
+faster than their schematics, so the whole miss comes from the wiring. Why the extracted devices
+alone are faster than the schematic devices was not examined.
+
+6.3 Device widths
+~~~~~~~~~~~~~~~~~
+
+Table 14 gives the flip at slow_1p08V_m40C with one role changed in all three cells. Widths are
+those of daxel_fa_1 and daxel_xorxnor2_1, and the width of daxel_fa_2 follows in parentheses where
+it differs. Widths above the row limits (0.60 um for nMOS, 0.80 um for pMOS) would need two fingers
+and are marked 2f.
+
+.. table:: Table 14. Flip with one role changed, slow_1p08V_m40C (ps)
+
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Role                     | Width (um)      | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
+   +==========================+=================+==================+============+============+
+   | None                     | as built        | 387.7            | 553.0      | 568.2      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Input inverter, n        | 0.45            | 408.8            | 601.4      | 618.2      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.90, 2f        | 378.9            | 533.2      | 543.5      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Input inverter, p        | 0.60            | 467.4            | 655.9      | 670.5      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 1.20, 2f        | 330.8            | 533.9      | 568.4      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Input inverter, n and p  | 0.90/1.20, 2f   | 309.6            | 510.3      | 544.8      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 1.20/1.60, 2f   | 302.0            | 499.9      | 534.3      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Core TG, n               | 0.30            | 411.6            | 560.6      | 603.1      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.60            | 396.8            | 549.5      | 564.0      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.80, 2f        | 408.4            | 559.9      | 570.9      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Core TG, p               | 0.60            | 419.4            | 602.0      | 617.4      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 1.20, 2f        | 388.4            | 545.9      | 580.8      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Mfn                      | 0.45            | 412.9            | 574.1      | 590.7      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.60            | 442.5            | 608.9      | 620.4      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Mfp                      | 0.30            | 461.8            | 722.3      | 781.5      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.40            | 379.5            | 603.7      | 649.1      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.65            | 400.2            | 566.5      | 582.6      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.80            | 412.9            | 581.5      | 597.6      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Carry pass TG, n         | 0.45            | 387.7            | 556.1      | 571.6      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Carry pass TG, p         | 0.45            | 387.7            | 558.1      | 574.4      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Sum pass TG, n           | 0.45            | 387.7            | 561.8      | 577.4      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Sum pass TG, p           | 0.45 (0.75)     | 387.7            | 566.1      | 587.4      |
+   +--------------------------+-----------------+------------------+------------+------------+
+   | Output inverter, n and p | 0.30 (0.30)     | 387.7            | 553.0      | 542.1      |
+   |                          +-----------------+------------------+------------+------------+
+   |                          | 0.45 (0.90, 2f) | 406.1            | 559.6      | 600.6      |
+   +--------------------------+-----------------+------------------+------------+------------+
+
+Only the input inverters help. At 0.90/1.20 um, with two fingers each, they cut the flip by 78 ps in
+daxel_xorxnor2_1, 43 ps in daxel_fa_1 and 23 ps in daxel_fa_2, and doubling them gains little more.
+Every other role is at or near its best width already, and Mfp keeps its optimum of 0.50 um for the
+full adders. Output inverters of 0.30 um in daxel_fa_2 gain 26 ps there. No change of one role
+brings a full adder under 530 ps.
+
+6.4 Wiring
+~~~~~~~~~~
+
+Table 15 gives the flip at slow_1p08V_m40C with the wiring capacitors scaled and the widths as
+built.
+
+.. table:: Table 15. Flip with the wiring capacitors scaled, slow_1p08V_m40C (ps)
+
+   +-------------------------------------+-------+------------------+------------+------------+
+   | Capacitors scaled                   | Scale | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
+   +=====================================+=======+==================+============+============+
+   | All                                 | 75%   | 333.3            | 473.6      | 495.1      |
+   |                                     +-------+------------------+------------+------------+
+   |                                     | 50%   | 279.0            | 395.2      | 421.8      |
+   |                                     +-------+------------------+------------+------------+
+   |                                     | 30%   | 236.0            | 333.9      | 363.4      |
+   |                                     +-------+------------------+------------+------------+
+   |                                     | 25%   | 225.3            | 318.9      | 349.7      |
+   |                                     +-------+------------------+------------+------------+
+   |                                     | 0%    | 171.8            | 244.0      | 282.4      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | On core_xor and core_xnor           | 50%   | 288.4            | 441.7      | 468.6      |
+   |                                     +-------+------------------+------------+------------+
+   |                                     | 0%    | 190.9            | 341.8      | 380.3      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | Between core_xor and core_xnor      | 0%    | 315.3            | 501.7      | 524.5      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | Between the core nodes and a_n, b_n | 0%    | 308.7            | 483.4      | 520.2      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | Between the core nodes and VDD, VSS | 0%    | 359.9            | 524.6      | 540.3      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | Between the core nodes and CI, ci_n | 0%    | 387.7            | 526.3      | 542.9      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | On a_n and b_n                      | 0%    | 290.2            | 471.0      | 510.3      |
+   +-------------------------------------+-------+------------------+------------+------------+
+   | On ci_n, co_n and s_n               | 0%    | 387.7            | 442.6      | 460.9      |
+   +-------------------------------------+-------+------------------+------------+------------+
+
+Most of the miss is on the core nodes. Of their wiring, the capacitors to a_n and b_n and the one
+between core_xor and core_xnor weigh most. The last counts about twice, because the two nodes always
+swing in opposite directions. With no wiring on the core nodes the full adders still take 342 and
+380 ps, because the wiring of the other nets remains. Without a width change, all wiring must come
+down to about 25% to reach 360 ps.
+
+6.5 Combined changes
+~~~~~~~~~~~~~~~~~~~~
+
+Table 16 gives the flip at slow_1p08V_m40C for combinations of widths and wiring. The inverters at
+0.90/1.20 um need two fingers each. In c4 the capacitors between core_xor and core_xnor and between
+the core nodes and a_n or b_n are removed.
+
+.. table:: Table 16. Combined changes, slow_1p08V_m40C (widths in um, flip in ps)
+
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | Case                | Widths changed                            | Wiring            | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
+   +=====================+===========================================+===================+==================+============+============+
+   | c3                  | inverters 0.90/1.20, Mfp 0.65             | 100%              | 309.0            | 482.4      | 482.7      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c4                  | inverters 0.90/1.20, Mfp 0.65             | core couplings 0% | 193.7            | 372.3      | 398.0      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | inv_1.5_wire50_core | inverters 0.90/1.20                       | core nodes 50%    | 225.0            | 419.2      | 442.5      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | inv_1.5_wire0_core  | inverters 0.90/1.20                       | core nodes 0%     | 150.0            | 329.1      | 339.4      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | inv_1.5_wire50      | inverters 0.90/1.20                       | 50%               | 219.1            | 366.7      | 405.9      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c6                  | inverters 0.90/1.20, Mfp 0.60             | 50%               | 223.5            | 343.1      | 363.5      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c1                  | inverters 0.90/1.20, Mfp 0.65             | 50%               | 225.9            | 344.6      | 361.9      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c9                  | inverters 0.90/1.20, Mfp 0.65, sum n 0.45 | 50%               | 225.9            | 345.2      | 358.4      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c7                  | inverters 0.90/1.20, Mfp 0.65, Mfn 0.40   | 50%               | 235.2            | 326.2      | 350.5      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c8                  | inverters 0.90/1.20, Mfp 0.65, Mfn 0.45   | 50%               | 240.0            | 331.9      | 353.1      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c10                 | inverters 0.90/1.20, Mfp 0.80, Mfn 0.40   | 50%               | 243.2            | 335.6      | 357.1      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c13                 | inverters 0.90/1.20, Mfp 0.65, Mfn 0.40   | 60%               | 252.1            | 351.5      | 374.4      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c5                  | inverters 0.90/1.20                       | 40%               | 202.5            | 337.9      | 377.8      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c2                  | inverters 0.90/1.20, Mfp 0.65             | 40%               | 209.2            | 317.0      | 337.8      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c11                 | Mfp 0.65, Mfn 0.40                        | 35%               | 270.3            | 376.2      | 404.9      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+   | c12                 | Mfp 0.65, Mfn 0.40                        | 30%               | 259.0            | 360.4      | 390.4      |
+   +---------------------+-------------------------------------------+-------------------+------------------+------------+------------+
+
+With wider input inverters and less wiring, the full adders are limited by s_n in (0, 0, 1) and
+(1, 1, 0), where it hangs on Mfn or Mfp through the sum gate. There Mfp at 0.65 um and Mfn at 0.40 um
+pay off, although wider holders alone made the flip slower in table 14. Without the wider inverters
+the same holders are slower than the widths as built (c12 against 363.4 ps at 30% wiring in table
+15).
+
+6.6 Candidates
+~~~~~~~~~~~~~~
+
+Two candidates bring every cell under 360 ps at slow_1p08V_m40C. Candidate A (c7) has input
+inverters of 0.90/1.20 um with two fingers each, Mfp at 0.65 um, Mfn at 0.40 um and all wiring at
+50%. Candidate B keeps every width and has all wiring at 25%. Table 17 gives both at the three flip
+corners, beside the cells as built and the wider inverters alone.
+
+.. table:: Table 17. Candidates at the flip corners, nominal (ps)
+
+   +----------------+-----------------+------------------+------------+------------+
+   | Candidate      | Corner          | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
+   +================+=================+==================+============+============+
+   | As built       | slow_1p08V_m40C | 387.7            | 553.0      | 568.2      |
+   |                +-----------------+------------------+------------+------------+
+   |                | sf_1p08V_m40C   | 306.7            | 422.3      | 455.1      |
+   |                +-----------------+------------------+------------+------------+
+   |                | fs_1p08V_m40C   | 350.6            | 488.2      | 506.1      |
+   +----------------+-----------------+------------------+------------+------------+
+   | A (c7)         | slow_1p08V_m40C | 235.2            | 326.2      | 350.5      |
+   |                +-----------------+------------------+------------+------------+
+   |                | sf_1p08V_m40C   | 188.7            | 255.5      | 277.0      |
+   |                +-----------------+------------------+------------+------------+
+   |                | fs_1p08V_m40C   | 212.6            | 290.8      | 312.6      |
+   +----------------+-----------------+------------------+------------+------------+
+   | B (wiring 25%) | slow_1p08V_m40C | 225.3            | 318.9      | 349.7      |
+   |                +-----------------+------------------+------------+------------+
+   |                | sf_1p08V_m40C   | 180.4            | 247.0      | 272.4      |
+   |                +-----------------+------------------+------------+------------+
+   |                | fs_1p08V_m40C   | 205.7            | 286.2      | 319.4      |
+   +----------------+-----------------+------------------+------------+------------+
+   | Inverters only | slow_1p08V_m40C | 309.6            | 510.3      | 544.8      |
+   |                +-----------------+------------------+------------+------------+
+   |                | sf_1p08V_m40C   | 242.4            | 398.3      | 402.1      |
+   |                +-----------------+------------------+------------+------------+
+   |                | fs_1p08V_m40C   | 270.5            | 434.3      | 459.8      |
+   +----------------+-----------------+------------------+------------+------------+
+
+Candidate A is recommended, because it needs the wiring cut by half rather than by three quarters.
+It is sensitive to the wiring, and at 60% (c13) daxel_fa_2 is back at 374.4 ps. Whether a layout
+with two-finger inverters can halve the wiring, or any layout can reach 25%, was not studied. The
+wider inverters alone bring daxel_xorxnor2_1 to 309.6 ps at slow_1p08V_m40C, but its core widths are
+shared with the full adders (section 1).
+
+The 40 ps allowed for mismatch rests on the spread of the present sign-off samples. The candidates
+were not run with mismatch samples or at typ_1p20V_25C and slow_1p08V_125C, and their output delay
+was not measured. daxel_ha_1 and daxel_maj3_1 were not simulated.
+
+6.7 Commands
+~~~~~~~~~~~~
+
+The figures come from the study script study.py, which is kept outside the repository in
+/tmp/extracted_study with its copies of the benches and netlists. A case NAME=ROLE*FACTOR,... scales
+the widths of the named roles (inv_n, inv_p, core_n, core_p, mfn, mfp, carry_n, carry_p, sum_n,
+sum_p, out_n, out_p), and wire*FACTOR scales the wiring, on the nets after @ (joined by +) or
+between the pairs NET:NET. The corner is slow_1p08V_m40C unless --corners is given. Every ngspice
+run uses one thread under taskset -c 2-7, with two runs at a time. The commands are listed in table
+18, and every command as run is kept in commands.sh with the results in results.csv.
+
+.. table:: Table 18. Commands, run in /tmp/extracted_study
+
+   +---------------------------+-------------------------------------------------------------------------+
+   | Figures                   | Command                                                                 |
+   +===========================+=========================================================================+
+   | Table 13, slow_1p08V_m40C | python3 study.py base= wire0=wire*0                                     |
+   +---------------------------+-------------------------------------------------------------------------+
+   | Tables 13 and 17,         | python3 study.py --corners sf_1p08V_m40C,fs_1p08V_m40C base=            |
+   | sf_1p08V_m40C and         |     c7=inv_n*1.5,inv_p*1.5,mfp*1.3,mfn*1.34,wire*0.5 wire25=wire*0.25   |
+   | fs_1p08V_m40C             |                                                                         |
+   +---------------------------+-------------------------------------------------------------------------+
+   | Table 13, schematic       | python3 study.py --corners slow_schematic --table schematic.csv         |
+   |                           |     schematic=                                                          |
+   +---------------------------+-------------------------------------------------------------------------+
+   | Table 14                  | python3 study.py inv_n_1.5=inv_n*1.5 mfp_1.3=mfp*1.3 ...                |
+   +---------------------------+-------------------------------------------------------------------------+
+   | Table 15                  | python3 study.py wire50=wire*0.5 wire0_xx=wire*0@core_xor:core_xnor ... |
+   +---------------------------+-------------------------------------------------------------------------+
+   | Table 16                  | python3 study.py c7=inv_n*1.5,inv_p*1.5,mfp*1.3,mfn*1.34,wire*0.5 ...   |
+   +---------------------------+-------------------------------------------------------------------------+
+   | Table 17, inverters only, | python3 study.py --corners sf_1p08V_m40C,fs_1p08V_m40C                  |
+   | sf_1p08V_m40C and         |     inv_1.5=inv_n*1.5,inv_p*1.5                                         |
+   | fs_1p08V_m40C             |                                                                         |
+   +---------------------------+-------------------------------------------------------------------------+

@@ -24,7 +24,6 @@ class D:
     n: str | None
     p: str | None = "same"
     contact: bool = True
-    strap: bool = False
     contacts: int | tuple = 1       # per slot, or (nMOS row, pMOS row); 0 leaves the strip uncontacted
 
     def __post_init__(self):
@@ -46,12 +45,6 @@ class G:
     def __post_init__(self):
         if self.p == "same":
             self.p = self.n
-
-
-@dataclass
-class Gap:
-    """Extra space (um) before the next slot."""
-    width: float
 
 
 @dataclass
@@ -159,9 +152,6 @@ class CellBuilder:
                 raise RecipeError(f"{self.name}: group {number} must start and end with a diffusion slot")
             previous = None
             for slot in group:
-                if isinstance(slot, Gap):
-                    x += self.um(slot.width)
-                    continue
                 if isinstance(slot, D):
                     if previous is None:
                         x = margin if x is None else x + break_pitch
@@ -233,7 +223,6 @@ class CellBuilder:
         slots = self.slots
         d_index = 0
         g_index = 0
-        self.devices = []
 
         widths = {}    # slot position -> (wn, wp) of each gate
         for slot, x, group in slots:
@@ -269,14 +258,9 @@ class CellBuilder:
                     if isinstance(count, tuple):
                         count = count[0 if row == "n" else 1]
                     self.draw_contacts(net, row, x, bottom, top, f"d{d_index}", count)
-                if (slot.strap and slot.n == slot.p and slot.n not in RAILS and slot.n is not None
-                        and slot.contact):
-                    low = self.strips[(f"d{d_index}", "n")]
-                    high = self.strips[(f"d{d_index}", "p")]
-                    self.add("Metal1", slot.n, (x - cont // 2, low[1] - 1, x + cont // 2, high[0] + 1))
                 d_index += 1
             elif isinstance(slot, G):
-                self.draw_gate(slot, x, position, g_index)
+                self.draw_gate(slot, x, g_index)
                 g_index += 1
 
     def row_span(self, row, width):
@@ -313,7 +297,7 @@ class CellBuilder:
         self.add("Metal1", net, (x - cont // 2, low, x + cont // 2, high))
         self.strips[(name, row)] = (low, high, centre)
 
-    def draw_gate(self, slot, x, position, index):
+    def draw_gate(self, slot, x, index):
         r = self.rules
         gate = r["Gat.a1"]
         cap = r["Gat.c"]
@@ -333,7 +317,6 @@ class CellBuilder:
             # diffusion under the gate, out to Act.c past each edge
             reach = gate // 2 + r["Act.c"]
             self.add("Activ", "", (x - reach, bottom, x + reach, top))
-            self.devices.append((row, net, x, width))
 
         if self.planning and slot.pad is None and slot.pad_n is None and slot.pad_p is None:
             return

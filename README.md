@@ -1,9 +1,9 @@
 # Daxel
 
 Daxel is an arithmetic add-on library for the IHP SG13G2 standard cells (sg13g2_stdcell). Its cells are drawn in
-the kit's 3.78 um rows on CoreSite, so that they abut kit cells in any order and flip. The first cells are an XOR/XNOR
-pair (daxel_xorxnor2_1) and a full adder (daxel_fa_1), both built on a transmission-gate XOR/XNOR core with restoring
-inputs and outputs.
+the kit's 3.78 um rows on CoreSite, so that they abut kit cells in any order and flip. The cells built so far are an XOR/XNOR
+pair (daxel_xorxnor2_1), a full adder at two drives (daxel_fa_1, daxel_fa_2), a half adder (daxel_ha_1) and a majority
+cell (daxel_maj3_1), all built on a transmission-gate XOR/XNOR core with restoring inputs and outputs.
 
 ## Commands
 
@@ -33,7 +33,8 @@ a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | daxel/sizing.py          | schematic sizing sweep (doc/sizing.rst)                   |
 | daxel/report.py          | summary of the sign-off report and the open items         |
 | cells                    | hand-written schematics                                   |
+| benches                  | swing and flip testbenches, run by sign-off               |
 | lef/daxel.lef            | LEF abstracts, generated from the layout                  |
 | signoff                  | sign-off configuration, locked limits, pending list       |
-| doc                      | sizing and design review                                  |
-| tests                    | pytest                                                    |
+| doc                      | sizing, layout and design review                          |
+| tests                    | pytest, own inputs in tests/cases, fault patches in tests/faults |

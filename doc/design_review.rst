@@ -300,8 +300,8 @@ finding 4 only for the steps that exist.
    | 19  | daxel_fa_1.area_um2     | A layout of at most 25 sites               | 1    | daxel:goals:daxel_fa_1.area_um2|
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
 
-doc/datasheet.rst, which must state the four completing devices of daxel_fa_1 for finding 15, is not
-written yet.
+doc/datasheet.rst (section 2.1) now states the four completing devices of the delivered core and why. The
+rest of finding 15, study_fa10b and its flip row, is not built yet.
 
 1.4 Left unchanged
 ~~~~~~~~~~~~~~~~~~

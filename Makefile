@@ -2,7 +2,7 @@
 # Makefile : build, sign off and test the Daxel library
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS   := daxel_xorxnor2_1 daxel_fa_1 daxel_fa_2 daxel_ha_1 daxel_maj3_1
+CELLS   := $(shell $(PYTHON) -c "from daxel.cells import LIBRARY; print(*LIBRARY)")
 CONFIG  := signoff/daxel.toml
 SOURCES := $(wildcard daxel/layout/*.py daxel/cells/*.py daxel/tech/*)
 

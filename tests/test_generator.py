@@ -167,3 +167,11 @@ def test_signal_pins_cross_two_metal2_tracks(library):
             if not found:
                 misses.append(f"{builder.name}/{port}")
     assert not misses, misses
+
+
+def test_signoff_lists_the_library():
+    import tomllib
+    from pathlib import Path
+
+    config = Path(__file__).resolve().parents[1] / "signoff" / "daxel.toml"
+    assert tomllib.loads(config.read_text())["library"]["cells"] == LIBRARY

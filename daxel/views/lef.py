@@ -5,12 +5,11 @@
 import argparse
 import importlib
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-RULE_TABLE = Path(__file__).resolve().parents[1] / "tech" / "sg13g2.toml"
+from daxel import tech
 
 # Pin kind: DIRECTION, USE, SHAPE
 PIN_KINDS = {
@@ -35,29 +34,15 @@ class LefError(Exception):
 # Rule table
 # ------------------------------------------------------------------------------
 
-def rule_table(path=RULE_TABLE):
-    """Layers and row sizes the writer needs, read from the rule table."""
+def rule_table(path=tech.TABLE):
+    """Layers and row sizes the writer needs, from the project's rule table loader."""
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LefError(f"cannot read rule table {path}: {error}") from error
-
-    layers = {}
-    for key in ("Metal1", "Metal1_pin", "Metal1_txt", "Metal2", "Via1", "prBoundary"):
-        try:
-            layer, datatype = table["layers"][key]
-        except (KeyError, TypeError, ValueError):
-            raise LefError(f"rule table {path} has no layer {key} as [layer, datatype]")
-        layers[key] = (int(layer), int(datatype))
-
-    row = {}
-    for key in ("site_width", "height"):
-        try:
-            row[key] = to_nm(float(table["row"][key]), 1.0)
-        except (KeyError, TypeError, ValueError):
-            raise LefError(f"rule table {path} has no numeric row.{key}")
-
+        rules = tech.load(path)
+    except tech.RuleTableError as error:
+        raise LefError(str(error)) from None
+    layers = {key: rules.layer(key) for key in
+              ("Metal1", "Metal1_pin", "Metal1_txt", "Metal2", "Via1", "prBoundary")}
+    row = {key: rules.row(key) for key in ("site_width", "height")}
     return layers, row
 
 

@@ -8,7 +8,7 @@ SOURCES := $(wildcard daxel/layout/*.py daxel/cells/*.py daxel/tech/*)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all plan gds lef extract signoff report check lef-check test clean
+.PHONY: all plan gds lef lef-update extract signoff report check test clean
 
 all: gds lef extract signoff report
 
@@ -24,8 +24,15 @@ gds: build/gds/daxel.gds
 build/gds/daxel.gds: $(SOURCES)
 	$(PYTHON) -m daxel.layout --out build/gds $(CELLS)
 
-lef: build/gds/daxel.gds
-	$(PYTHON) -m daxel.views.lef --gds build/gds/daxel.gds --out lef/daxel.lef $(CELLS)
+lef: build/lef/daxel.lef
+
+build/lef/daxel.lef: build/gds/daxel.gds
+	@mkdir -p build/lef
+	$(PYTHON) -m daxel.views.lef --gds build/gds/daxel.gds --out build/lef/daxel.lef $(CELLS)
+
+# refreshes the committed LEF; sign-off's rebuilt check compares the two
+lef-update: build/lef/daxel.lef
+	cp build/lef/daxel.lef lef/daxel.lef
 
 extract: build/gds/daxel.gds
 	signoff extract $(CONFIG) $(CELLS)
@@ -33,7 +40,7 @@ extract: build/gds/daxel.gds
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: build/gds/daxel.gds
+signoff: build/gds/daxel.gds build/lef/daxel.lef
 	signoff run $(CONFIG)
 
 report:
@@ -42,11 +49,6 @@ report:
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-lef-check: build/gds/daxel.gds
-	@mkdir -p build/lef
-	$(PYTHON) -m daxel.views.lef --gds build/gds/daxel.gds --out build/lef/daxel.lef $(CELLS)
-	diff -u lef/daxel.lef build/lef/daxel.lef
-
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -56,7 +58,7 @@ STAGE = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 
 check:
 	@$(call STAGE,gds)
-	@$(call STAGE,lef-check)
+	@$(call STAGE,lef)
 	@$(call STAGE,signoff)
 	@$(call STAGE,test)
 

@@ -12,8 +12,11 @@ import swing
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-BAND  = 0.10                     # of VDD, around the final rail
-FLIPS = "flips.csv"
+BAND     = 0.10                  # of VDD, around the final rail
+STATE_NS = 1.0                   # of benches/flip.sp
+HOLD_NS  = 0.9                   # least time a state is held
+END_NS   = 57 * STATE_NS
+FLIPS    = "flips.csv"
 
 # Entering these (A, B, CI) states, the sum node is fed from a core node that
 # only Mfn or Mfp holds, so the holder must also settle s_n.
@@ -78,9 +81,9 @@ def write_flips(path, rows):
             table.writerow([row["cell"], row["node"], row["state"], row["from"], f"{row['ps']:.3f}"])
 
 
-def evaluate(folder, vdd, cells=None, end_ns=None):
+def evaluate(folder, vdd, cells=None, end_ns=None, hold_ns=HOLD_NS):
     cells = cells or swing.CELLS
-    run = swing.load_run(folder, vdd, cells, end_ns)
+    run = swing.load_run(folder, vdd, cells, end_ns or END_NS, hold_ns)
     rows = flip_times(run, cells)
     write_flips(Path(folder) / FLIPS, rows)
     return flip_figures(rows, cells)

@@ -209,7 +209,7 @@ def input_bits(time, waves, nets, moment, vdd):
     return bits
 
 
-def find_transitions(time, waves, nets, vdd):
+def find_transitions(time, waves, nets, vdd, hold_ns=READ_NS):
     """Input edges at their 50% point, each with the states before and after it."""
     crossings = []
     for net in nets:
@@ -228,15 +228,15 @@ def find_transitions(time, waves, nets, vdd):
     if not edges:
         raise BenchError("the inputs never switch")
 
-    ramp, read = RAMP_NS * 1e-9 / 2, READ_NS * 1e-9
+    ramp, hold = RAMP_NS * 1e-9 / 2, hold_ns * 1e-9
     transitions = []
     before = input_bits(time, waves, nets, time[0], vdd)
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else None
         stop = following - ramp if following is not None else time[-1]
-        if edge + read > min(stop, time[-1]) or edge - ramp < time[0]:
-            raise BenchError(f"the state entered at {edge * 1e9:.3f} ns is held less than {READ_NS:g} ns")
-        after = input_bits(time, waves, nets, edge + read, vdd)
+        if edge + hold > min(stop, time[-1]) or edge - ramp < time[0]:
+            raise BenchError(f"the state entered at {edge * 1e9:.3f} ns is held less than {hold_ns:g} ns")
+        after = input_bits(time, waves, nets, edge + hold, vdd)
         if after == before:
             raise BenchError(f"the inputs cross mid-rail at {edge * 1e9:.3f} ns and return")
         transitions.append(Transition(edge, edge - ramp, stop, before, after))
@@ -253,13 +253,13 @@ def check_coverage(cells, transitions):
             raise BenchError(f"{cell.name} enters {len(seen)} of its {count * (count - 1)} transitions")
 
 
-def load_run(folder, vdd, cells=None, end_ns=None):
+def load_run(folder, vdd, cells=None, end_ns=None, hold_ns=READ_NS):
     folder, cells, end_ns = Path(folder), cells or CELLS, end_ns or END_NS
     check_log(folder)
     nets = sorted({net for cell in cells for net in cell.inputs})
     columns = nets + [column for cell in cells for _, _, column, _ in cell.nodes()]
     time, waves = read_waves(folder / DATA, columns, end_ns)
-    transitions = find_transitions(time, waves, nets, vdd)
+    transitions = find_transitions(time, waves, nets, vdd, hold_ns)
     check_coverage(cells, transitions)
     return Run(vdd, time, waves, transitions)
 

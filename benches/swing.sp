@@ -6,32 +6,7 @@
 * ------------------------------------------------------------------------------
 * Cells
 * ------------------------------------------------------------------------------
-* One block a cell: the instance, 5 fF on each output, and its probes. The post
-* script finds the nodes by these names (xNAME.node and NAME_pin).
-xxorxnor2_1 a b   xorxnor2_1_x xorxnor2_1_xn vdd 0 daxel_xorxnor2_1
-xxorxnor2_1_load  xorxnor2_1_x xorxnor2_1_xn load2
-.save v(xxorxnor2_1.core_xor) v(xxorxnor2_1.core_xnor) v(xorxnor2_1_x) v(xorxnor2_1_xn)
-
-xfa_1       a b c fa_1_co      fa_1_s        vdd 0 daxel_fa_1
-xfa_1_load        fa_1_co      fa_1_s        load2
-.save v(xfa_1.core_xor) v(xfa_1.core_xnor) v(xfa_1.co_n) v(xfa_1.s_n) v(fa_1_co) v(fa_1_s)
-
-xfa_2       a b c fa_2_co      fa_2_s        vdd 0 daxel_fa_2
-xfa_2_load        fa_2_co      fa_2_s        load2
-.save v(xfa_2.core_xor) v(xfa_2.core_xnor) v(xfa_2.co_n) v(xfa_2.s_n) v(fa_2_co) v(fa_2_s)
-
-xha_1       a b   ha_1_co      ha_1_s        vdd 0 daxel_ha_1
-xha_1_load        ha_1_co      ha_1_s        load2
-.save v(xha_1.core_xor) v(xha_1.core_xnor) v(xha_1.co_n) v(ha_1_co) v(ha_1_s)
-
-xmaj3_1     a b c maj3_1_co                  vdd 0 daxel_maj3_1
-cmaj3_1_co        maj3_1_co    0             5f
-.save v(xmaj3_1.core_xor) v(xmaj3_1.core_xnor) v(xmaj3_1.co_n) v(maj3_1_co)
-
-.subckt load2 y1 y2
-c1 y1 0 5f
-c2 y2 0 5f
-.ends load2
+.include cells.inc
 
 * ------------------------------------------------------------------------------
 * Stimulus

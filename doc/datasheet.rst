@@ -61,11 +61,14 @@ core_xnor, core_xor, co_n or s_n.
 3. Extracted measurements
 -------------------------
 
-The figures below come from the swing and flip benches on the extracted layouts, in the CI run of
-`signoff run signoff/daxel.toml` of 2026-12-20 (fresh clone, two cores). The swing is the worst difference between a
-node's high and low levels, read 2 ns after each input change over every input state entered from every other, in
-percent of VDD. The flip is the time from an input edge until core_xor and core_xnor, and s_n where a holder carries it,
-settle within 10% of VDD of their rails. The worst of 30 mismatch samples is given in table 2.
+The figures below come from the swing and flip benches on the extracted layouts, in the run of
+`signoff run signoff/daxel.toml` on this change's tree of 2026-12-20 (eight cores). The swing is the worst difference
+between a node's high and low levels, read 2 ns after each input change over every input state entered from every
+other, in percent of VDD. The flip is the time from an input edge until core_xor and core_xnor, and s_n where a holder
+carries it, settle within 10% of VDD of their rails. The flip bench walks the same states as the swing bench, each held
+for 1 ns instead of 2.5 ns, and a node that is still outside its band at the end of a state counts as a miss. The worst
+of 30 mismatch samples is given in table 2. The previous run, on the swing deck's 2.5 ns states, gave the same figures
+to 0.1 ps in every cell and corner.
 
 .. table:: Table 2. Worst flip (ps) over 30 samples, limit 400 ps
 

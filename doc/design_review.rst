@@ -183,10 +183,14 @@ coverage table cites. The tables name checks and do not record their results.
    +=========================+================================+==========================================================+
    | tests/test_generator.py | python3 -m pytest              | The library GDS contains no 7/0 (nSD) shape.             |
    +-------------------------+--------------------------------+----------------------------------------------------------+
-   | tests/test_lef.py       | python3 -m pytest              | Every Metal1 shape of a cell lies under a PIN or an OBS  |
-   |                         |                                | in lef/daxel.lef.                                        |
+   | tests/test_lef.py       | python3 -m pytest              | The LEF writer puts every Metal1 shape of a test cell    |
+   |                         |                                | under a PIN or an OBS.                                   |
    +-------------------------+--------------------------------+----------------------------------------------------------+
-   | lef                     | signoff run signoff/daxel.toml | Sign-off LEF check of lef/daxel.lef.                     |
+   | lef                     | signoff run signoff/daxel.toml | Sign-off LEF check of lef/daxel.lef, all metal under a   |
+   |                         |                                | PIN or an OBS.                                           |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | rebuilt                 | signoff run signoff/daxel.toml | The committed lef/daxel.lef equals build/lef/daxel.lef,  |
+   |                         |                                | written again from the layout.                           |
    +-------------------------+--------------------------------+----------------------------------------------------------+
    | lvs                     | signoff run signoff/daxel.toml | Layout against cells/daxel_xorxnor2_1.spice and          |
    |                         |                                | cells/daxel_fa_1.spice, with the core nodes named        |
@@ -200,8 +204,9 @@ coverage table cites. The tables name checks and do not record their results.
    +-------------------------+--------------------------------+----------------------------------------------------------+
    | .ci/run                 | CI                             | Prints the time of each step and the core count.         |
    +-------------------------+--------------------------------+----------------------------------------------------------+
-   | swing, flip benches     | signoff run signoff/daxel.toml | Levels 2 ns after each input change, and the settle time |
-   |                         |                                | of the core nodes and the sum node, after extraction.    |
+   | swing, flip benches     | signoff run signoff/daxel.toml | Levels 2 ns after each input change (states of 2.5 ns),  |
+   |                         |                                | and the settle time of the core nodes and the sum node   |
+   |                         |                                | in a deck of its own (states of 1 ns), after extraction. |
    +-------------------------+--------------------------------+----------------------------------------------------------+
    | tests/test_swing_op.py  | python3 -m pytest              | Operating point of every cell and state within 20 mV of  |
    |                         |                                | the swing bench's levels.                                |
@@ -263,7 +268,8 @@ finding 4 only for the steps that exist.
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 5   | none yet                | rca8_energy against both kit adders        | 4    | release:bench:rca8_energy      |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 6   | tests/test_lef.py, lef  | Sign-off routed on the block               | 4    | release:block:adders           |
+   | 6   | lef, rebuilt,           | Sign-off routed on the block               | 4    | release:block:adders           |
+   |     | tests/test_lef.py       |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 7   | tests/test_generator.py | nothing                                    |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+

@@ -202,7 +202,7 @@ def test_level_at_the_band_edge(case, offset, settled):
 def test_unsettled_node_prints_no_number(case, monkeypatch, capsys):
     case.set("xha_1.core_xor", edge_ns("10", "00") + 2.475, 0.9).write()
     monkeypatch.setattr(swing, "CELLS", CELLS)
-    monkeypatch.setattr(swing, "END_NS", END_NS)
+    monkeypatch.setattr(flip, "END_NS", END_NS)
     monkeypatch.setenv("SIGNOFF_DIR", str(case.folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert flip.main() == 0
@@ -230,6 +230,37 @@ def test_slowest_cell_sets_the_figure(case, pair_delay, half_delay):
     assert figures["daxel_xorxnor2_1_flip_ps"]["ps"] == pytest.approx(1000 * pair_delay - 10.0)
     assert figures["daxel_ha_1_flip_ps"]["ps"] == pytest.approx(1000 * half_delay - 10.0)
     assert figures["xor_flip_ps"]["ps"] == pytest.approx(1000 * max(pair_delay, half_delay) - 10.0)
+
+
+def squeeze(case, factor):
+    """The case with its time scale shrunk, as in the flip deck's shorter states."""
+    for row in case.rows:
+        row[0] *= factor
+    return case.write()
+
+
+def test_flip_reads_states_of_the_deck_length(case):
+    squeeze(case, flip.STATE_NS / 2.5)
+    figures = flip.evaluate(case.folder, VDD, CELLS, END_NS * flip.STATE_NS / 2.5)
+    assert figures["xor_flip_ps"]["ps"] == pytest.approx(20.0 * flip.STATE_NS / 2.5, abs=1e-6)
+    assert len(flip_rows(case.folder)) == 12 * 4
+
+
+@pytest.mark.parametrize("factor, held", [(0.371, True), (0.369, False)])
+def test_state_shorter_than_the_hold_fails(case, factor, held):
+    # a state of 2.5 ns * factor is held until the next edge less half a ramp
+    squeeze(case, factor)
+    if held:
+        assert math.isfinite(flip.evaluate(case.folder, VDD, CELLS, END_NS * factor)["xor_flip_ps"]["ps"])
+    else:
+        with pytest.raises(swing.BenchError, match="held less than 0.9 ns"):
+            flip.evaluate(case.folder, VDD, CELLS, END_NS * factor)
+
+
+def test_flip_deck_matches_the_post_script():
+    deck = (ROOT / "benches" / "flip.sp").read_text()
+    assert f".param state = {flip.STATE_NS:g}n" in deck
+    assert f".tran 10p {flip.END_NS:g}n 0 10p" in deck
 
 
 def test_sum_node_counts_where_the_holders_carry_it():

@@ -414,33 +414,3 @@ def test_cli_module_exits_nonzero_without_recipe(tmp_path):
 
     assert result.returncode == 1
     assert "no recipe daxel.cells.tcell_norecipe" in result.stderr
-
-
-# ------------------------------------------------------------------------------
-# Library
-# ------------------------------------------------------------------------------
-
-def test_library_lef_matches_gds(tmp_path):
-    gds = ROOT / "build" / "gds" / "daxel.gds"
-    committed = ROOT / "lef" / "daxel.lef"
-    if not gds.is_file():
-        pytest.skip("build/gds/daxel.gds is missing; the Makefile test target builds it before pytest, "
-                    "so this skip only happens in a bare pytest run")
-    if not committed.is_file():
-        pytest.skip("lef/daxel.lef is missing; it is committed once the first cells are built")
-
-    # Rebuild from the GDS and compare with the committed file
-    text = committed.read_text()
-    cells = re.findall(r"^MACRO (\S+)$", text, re.M)
-    assert cells, "lef/daxel.lef holds no MACRO"
-    rebuilt = tmp_path / "daxel.lef"
-    command = [sys.executable, "-m", "daxel.views.lef", "--gds", "build/gds/daxel.gds", "--out", str(rebuilt), *cells]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert rebuilt.read_bytes() == committed.read_bytes(), "lef/daxel.lef is stale, rerun the LEF target"
-
-    # Coverage of every cell
-    layout = db.Layout()
-    layout.read(str(gds))
-    for name in cells:
-        assert_covers_layout(parse_macro(text, name), layout, name)

@@ -103,7 +103,7 @@ def operating_points(folder, netlists):
 def test_bench_levels_match_operating_points(tmp_path):
     for tool in ("signoff", "ngspice"):
         if shutil.which(tool) is None:
-            pytest.skip(f"{tool} is not on PATH, so neither the bench nor the operating points can run")
+            pytest.fail(f"{tool} is not on PATH, so neither the bench nor the operating points can run")
 
     # netlists of the current layout, as the bench extracts them
     if not (ROOT / "build" / "gds" / "daxel.gds").is_file():

@@ -10,8 +10,9 @@ cell (daxel_maj3_1), all built on a transmission-gate XOR/XNOR core with restori
 | Command      | What it does                                                                  |
 |--------------|-------------------------------------------------------------------------------|
 | `make`       | builds every view (GDS, LEF, extracted netlists), signs off and prints the report |
-| `make check` | rebuilds the views, checks the committed LEF against the rebuilt one, signs off and runs pytest |
+| `make check` | rebuilds the views, signs off (which compares the committed LEF with the rebuilt one) and runs pytest |
 
+`make lef-update` copies the rebuilt LEF over the committed lef/daxel.lef after a layout change.
 `make plan` rewrites the wiring of each recipe with the route planner (daxel/layout/plan.py). It is run
 by hand after a change of columns or widths, and a test holds the committed wiring to the planner's output.
 

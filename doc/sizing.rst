@@ -493,14 +493,15 @@ extracted or checked for any of the changes.
 6.1 Method
 ~~~~~~~~~~
 
-The deck is the swing deck (benches/swing.sp) as the sign-off tool writes it for each -40 C corner,
-with the kit's cornerMOSlv.lib sections without mismatch, the sign-off .spiceinit and the 10 ps
-maximum step of the bench. Only daxel_xorxnor2_1, daxel_fa_1 and daxel_fa_2 are instantiated. Their
-subcircuits are copied from the sign-off swing run
-(build/signoff/daxel/spec/swing/CORNER/cells.spice), which holds the netlists of build/extracted for
-the first two cells. The flip is read by benches/flip.py, so the band, the s_n rule and the
-transitions are those of the sign-off row. Every run was free of ngspice errors and warnings, and
-the core nodes and outputs kept 100% swing in all of them.
+The deck is the flip bench (benches/flip.sp), with states of 1 ns, assembled for each -40 C corner
+as the sign-off tool writes it. It loads the kit's corner sections without mismatch (mos_ss, mos_sf
+or mos_fs of cornerMOSlv.lib), starts from the kit's .spiceinit with one thread, and keeps the 10 ps
+maximum step of the bench. Only daxel_xorxnor2_1, daxel_fa_1 and daxel_fa_2 are instantiated, with
+their blocks and 5 fF loads from benches/cells.inc. Their subcircuits are the netlists that
+signoff extract writes to build/extracted, or the schematics in cells/ for the schematic case. The
+flip is read by benches/flip.py, so the band, the s_n rule and the transitions are those of the
+sign-off row. Every run was free of ngspice errors and warnings. The swing of the nodes is not read
+on this deck.
 
 The extracted devices carry no instance names, so each device is given its role from its
 connections. An edit multiplies the width of every device of a role by a factor, rounded to 5 nm,
@@ -508,7 +509,14 @@ with 0.30 um as the floor. The as and ad values are scaled by the same ratio, be
 length is kept, and ps and pd grow by twice the change in width, because Magic writes them around
 the whole diffusion. In a layout a wider device would also change the wiring, and a device of two
 fingers would share its drain diffusion. Neither effect is modelled. Wiring is edited by scaling the
-Cw capacitors of the netlist, either all of them or those on the named nets.
+Cw capacitors of the netlist, either all of them, those on the named nets or those between named
+pairs of nets. A factor of 0 removes them.
+
+The tables were first made by a study script kept outside the repository, on the swing deck with
+states of 2.5 ns. They were remade with the committed script benches/flip_study.py on the flip deck
+(section 6.7). Every figure came back within 0.1 ps, and only two changed in the last digit. With
+the core TG n at 0.30 um, daxel_fa_2 settles in 603.0 ps instead of 603.1 ps, and with the sum pass
+TG p at 0.45 um, daxel_fa_1 settles in 566.0 ps instead of 566.1 ps (table 14).
 
 6.2 Nominal figures
 ~~~~~~~~~~~~~~~~~~~
@@ -532,13 +540,15 @@ extracted netlists without their wiring capacitors.
    | Schematic            | slow_1p08V_m40C | 210.8            | 298.5      | 354.4      |
    +----------------------+-----------------+------------------+------------+------------+
 
-The nominal runs lie inside the sign-off samples, whose worst flip spans 555.2 to 594.5 ps at
-slow_1p08V_m40C, 430.9 to 488.3 ps at sf_1p08V_m40C and 494.7 to 530.8 ps at fs_1p08V_m40C
-(build/signoff/daxel/spec/values.csv). The worst sample is at most 33 ps above the nominal run of
-its corner. At slow_1p08V_m40C daxel_fa_1 is limited by core_xor when (0, 1, 1) or (1, 0, 1) is
-entered from (0, 0, 1), at 553.0 ps and 551.8 ps. Without wiring capacitors the extracted cells are
-faster than their schematics, so the whole miss comes from the wiring. Why the extracted devices
-alone are faster than the schematic devices was not examined.
+At slow_1p08V_m40C the extracted figures equal those of a nominal run of the flip bench by signoff
+sim to 0.001 ps. The nominal runs lie inside the sign-off samples, whose worst flip spans 555.2 to
+594.5 ps at slow_1p08V_m40C, 430.9 to 488.3 ps at sf_1p08V_m40C and 494.7 to 530.8 ps at
+fs_1p08V_m40C. These samples are from the sign-off run of the previous landing, on the old swing
+deck. The worst sample is at most 33 ps above the nominal run of its corner. The sign-off figures on
+the flip deck are given in doc/datasheet.rst. At slow_1p08V_m40C daxel_fa_1 is limited by core_xor
+when (0, 1, 1) or (1, 0, 1) is entered from (0, 0, 1), at 553.0 ps and 551.8 ps. Without wiring
+capacitors the extracted cells are faster than their schematics, so the whole miss comes from the
+wiring. Why the extracted devices alone are faster than the schematic devices was not examined.
 
 6.3 Device widths
 ~~~~~~~~~~~~~~~~~
@@ -567,7 +577,7 @@ and are marked 2f.
    |                          +-----------------+------------------+------------+------------+
    |                          | 1.20/1.60, 2f   | 302.0            | 499.9      | 534.3      |
    +--------------------------+-----------------+------------------+------------+------------+
-   | Core TG, n               | 0.30            | 411.6            | 560.6      | 603.1      |
+   | Core TG, n               | 0.30            | 411.6            | 560.6      | 603.0      |
    |                          +-----------------+------------------+------------+------------+
    |                          | 0.60            | 396.8            | 549.5      | 564.0      |
    |                          +-----------------+------------------+------------+------------+
@@ -595,7 +605,7 @@ and are marked 2f.
    +--------------------------+-----------------+------------------+------------+------------+
    | Sum pass TG, n           | 0.45            | 387.7            | 561.8      | 577.4      |
    +--------------------------+-----------------+------------------+------------+------------+
-   | Sum pass TG, p           | 0.45 (0.75)     | 387.7            | 566.1      | 587.4      |
+   | Sum pass TG, p           | 0.45 (0.75)     | 387.7            | 566.0      | 587.4      |
    +--------------------------+-----------------+------------------+------------+------------+
    | Output inverter, n and p | 0.30 (0.30)     | 387.7            | 553.0      | 542.1      |
    |                          +-----------------+------------------+------------+------------+
@@ -754,35 +764,42 @@ was not measured. daxel_ha_1 and daxel_maj3_1 were not simulated.
 6.7 Commands
 ~~~~~~~~~~~~
 
-The figures come from the study script study.py, which is kept outside the repository in
-/tmp/extracted_study with its copies of the benches and netlists. A case NAME=ROLE*FACTOR,... scales
-the widths of the named roles (inv_n, inv_p, core_n, core_p, mfn, mfp, carry_n, carry_p, sum_n,
-sum_p, out_n, out_p), and wire*FACTOR scales the wiring, on the nets after @ (joined by +) or
-between the pairs NET:NET. The corner is slow_1p08V_m40C unless --corners is given. Every ngspice
-run uses one thread under taskset -c 2-7, with two runs at a time. The commands are listed in table
-18, and every command as run is kept in commands.sh with the results in results.csv.
+The figures come from benches/flip_study.py, run from the repository root. A case
+NAME=ROLE*FACTOR,... scales the widths of the named roles (inv_n, inv_p, core_n, core_p, mfn, mfp,
+carry_n, carry_p, sum_n, sum_p, out_n, out_p), and wire*FACTOR scales the wiring, on the nets after
+@ (joined by +) or between the pairs NET:NET. The term schematic runs the case on the schematics in
+cells/, and NAME= alone runs the netlists as they are. The corner is slow_1p08V_m40C unless
+--corners names others. Case c7 of table 17 at the skewed corners is run, for example, with::
 
-.. table:: Table 18. Commands, run in /tmp/extracted_study
+   python3 benches/flip_study.py --corners sf_1p08V_m40C,fs_1p08V_m40C \
+       c7=inv_n*1.5,inv_p*1.5,mfp*1.3,mfn*1.34,wire*0.5
 
-   +---------------------------+-------------------------------------------------------------------------+
-   | Figures                   | Command                                                                 |
-   +===========================+=========================================================================+
-   | Table 13, slow_1p08V_m40C | python3 study.py base= wire0=wire*0                                     |
-   +---------------------------+-------------------------------------------------------------------------+
-   | Tables 13 and 17,         | python3 study.py --corners sf_1p08V_m40C,fs_1p08V_m40C base=            |
-   | sf_1p08V_m40C and         |     c7=inv_n*1.5,inv_p*1.5,mfp*1.3,mfn*1.34,wire*0.5 wire25=wire*0.25   |
-   | fs_1p08V_m40C             |                                                                         |
-   +---------------------------+-------------------------------------------------------------------------+
-   | Table 13, schematic       | python3 study.py --corners slow_schematic --table schematic.csv         |
-   |                           |     schematic=                                                          |
-   +---------------------------+-------------------------------------------------------------------------+
-   | Table 14                  | python3 study.py inv_n_1.5=inv_n*1.5 mfp_1.3=mfp*1.3 ...                |
-   +---------------------------+-------------------------------------------------------------------------+
-   | Table 15                  | python3 study.py wire50=wire*0.5 wire0_xx=wire*0@core_xor:core_xnor ... |
-   +---------------------------+-------------------------------------------------------------------------+
-   | Table 16                  | python3 study.py c7=inv_n*1.5,inv_p*1.5,mfp*1.3,mfn*1.34,wire*0.5 ...   |
-   +---------------------------+-------------------------------------------------------------------------+
-   | Table 17, inverters only, | python3 study.py --corners sf_1p08V_m40C,fs_1p08V_m40C                  |
-   | sf_1p08V_m40C and         |     inv_1.5=inv_n*1.5,inv_p*1.5                                         |
-   | fs_1p08V_m40C             |                                                                         |
-   +---------------------------+-------------------------------------------------------------------------+
+The cases and corners of tables 13 to 17 are kept in the script as presets, and the commands in
+table 18 remake them.
+
+.. table:: Table 18. Commands
+
+   +----------+------------------------------------------------+------+
+   | Figures  | Command                                        | Runs |
+   +==========+================================================+======+
+   | Table 13 | python3 benches/flip_study.py --preset table13 | 5    |
+   +----------+------------------------------------------------+------+
+   | Table 14 | python3 benches/flip_study.py --preset table14 | 24   |
+   +----------+------------------------------------------------+------+
+   | Table 15 | python3 benches/flip_study.py --preset table15 | 13   |
+   +----------+------------------------------------------------+------+
+   | Table 16 | python3 benches/flip_study.py --preset table16 | 16   |
+   +----------+------------------------------------------------+------+
+   | Table 17 | python3 benches/flip_study.py --preset table17 | 12   |
+   +----------+------------------------------------------------+------+
+
+The extracted netlists must be written first, by
+signoff extract signoff/daxel.toml daxel_xorxnor2_1 daxel_fa_1 daxel_fa_2. PDK_ROOT must point to
+the kit, and ngspice must be on the PATH. Each ngspice run uses one thread, and at most three run at
+once (--jobs). Each command writes its decks, logs and waveforms under
+build/flip_study/TABLE/CASE/CORNER/, with TABLE set to the preset or to --table (study by default),
+prints the flip of every case and writes it to build/flip_study/TABLE.csv. The command exits with
+status 1 and writes no table when a netlist is missing or cannot be read, when a case names an
+unknown role or net, a role that no device has or a factor that is not a positive number (0 is
+allowed for the wiring), or when an ngspice run fails. The five commands made 70 runs, which took
+16 minutes of ngspice time, or 6 minutes with three runs at once while other jobs shared the machine.

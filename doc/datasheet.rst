@@ -95,7 +95,11 @@ present layout (doc/sizing.rst section 6 and doc/layout.rst section 4). The row 
 4. Status
 ---------
 
-The open items of the cells are listed in table 3. Liberty, Verilog and the routed block follow in later steps.
+The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 1.15 to 1.19 times that of the
+kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.75 to 2.21 times, at the four library corners, with the
+cells abutted and no wiring between them (doc/energy.rst and doc/ripple.rst, run `signoff run signoff/daxel.toml` on
+this change's tree of 2026-12-20). The open items of the cells are listed in table 3. Liberty, Verilog and the routed
+block follow in later steps.
 
 .. table:: Table 3. Open items
 
@@ -105,6 +109,12 @@ The open items of the cells are listed in table 3. Liberty, Verilog and the rout
    | flip row                         | missed, 431 to 594 ps against 400 ps                             |
    +----------------------------------+------------------------------------------------------------------+
    | daxel_fa_1 area goal             | missed, 29 sites against 25 (45.4 um2)                           |
+   +----------------------------------+------------------------------------------------------------------+
+   | wiring goals                     | missed by all five cells, 12.0 to 20.9 fF against 6.0 to 10.0 fF |
+   +----------------------------------+------------------------------------------------------------------+
+   | energy row                       | missed, 1.149 to 1.188 against 1.0                               |
+   +----------------------------------+------------------------------------------------------------------+
+   | ripple row (stretch)             | missed, 1.748 to 2.208 against 1.0                               |
    +----------------------------------+------------------------------------------------------------------+
    | Liberty, Verilog, routed block   | not built yet                                                    |
    +----------------------------------+------------------------------------------------------------------+

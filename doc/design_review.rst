@@ -214,6 +214,23 @@ coverage table cites. The tables name checks and do not record their results.
    | mfn_cut_swing,          | signoff run signoff/daxel.toml | The Mfn cut of tests/faults/mfn_cut.patch is caught by   |
    | mfn_cut_lvs             |                                | the swing row and by LVS.                                |
    +-------------------------+--------------------------------+----------------------------------------------------------+
+   | rca8_energy bench       | signoff run signoff/daxel.toml | Energy per addition of rca8_fa, rca8_hx and both kit     |
+   |                         |                                | adders on extracted cells, ratio to the lower kit adder, |
+   |                         |                                | at the four library corners.                             |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | rca8_delay bench        | signoff run signoff/daxel.toml | Rising and falling ripple from CI to S7 and CO, ratio to |
+   |                         |                                | the faster kit adder, at the four library corners.       |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | tests/test_spice.py,    | python3 -m pytest              | The kit adders hold sg13g2 cells alone, and the bench's  |
+   | tests/test_rca8_delay.py|                                | kit cells equal the extraction of signoff/kitref.toml.   |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | tests/test_rca8_energy  | python3 -m pytest              | Hand sum of rising crossings times net capacitance       |
+   | .py                     |                                | against the bench (ratio 0.9 to 1.6), and a kit inverter |
+   |                         |                                | charging 10 fF against C x VDD squared (5%).             |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
+   | tests/test_rca8_delay.py| python3 -m pytest              | Ripple against eight carry delays of one daxel_fa_1,     |
+   |                         |                                | rise and fall apart, at slow_1p08V_m40C.                 |
+   +-------------------------+--------------------------------+----------------------------------------------------------+
    | signoff/pending         | printed by CI                  | A release: row for every cell, bench and fault not built |
    |                         |                                | yet.                                                     |
    +-------------------------+--------------------------------+----------------------------------------------------------+
@@ -249,7 +266,11 @@ The coverage of each finding is given in table 4. Finding 7 is held in full by t
 2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 misses (52.6 um2, 29 sites, in run
 `signoff run signoff/daxel.toml`), so the goal stands open in signoff/pending. The flip bench now measures findings 14 and 16
 after extraction, and the row misses its limit, so both stay open. .ci/run covers the budget of
-finding 4 only for the steps that exist.
+finding 4 only for the steps that exist. The rca8_energy and rca8_delay benches now measure
+findings 5, 10, 11 and 13 on abutted extracted cells (doc/energy.rst, doc/ripple.rst). The energy
+row misses (1.149 to 1.188), so finding 5 holds the library to the lower kit adder and stays open
+with the row. Until Liberty exists, the second method of finding 13 is eight times the carry delay
+of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan.
 
 .. table:: Table 4. Coverage of the findings
 
@@ -261,12 +282,13 @@ finding 4 only for the steps that exist.
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 2   | none yet                | Models checks at the four Liberty corners  | 3    | daxel:liberty                  |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 3   | none yet                | Test that every kit reference instance is  | 4    | release:block:adders           |
-   |     |                         | an sg13g2 kit cell                         |      |                                |
+   | 3   | tests/test_spice.py     | The same test on the routed block's        | 4    | release:block:adders           |
+   |     | (bench netlists)        | instances                                  |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 4   | partly, .ci/run         | Step times for characterisation            | 3    | daxel:liberty                  |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 5   | none yet                | rca8_energy against both kit adders        | 4    | release:bench:rca8_energy      |
+   | 5   | rca8_energy bench       | nothing; the ratio is taken against the    |      | daxel:spec:energy (not met)    |
+   |     |                         | lower of both kit adders                   |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 6   | lef, rebuilt,           | Sign-off routed on the block               | 4    | release:block:adders           |
    |     | tests/test_lef.py       |                                            |      |                                |
@@ -278,15 +300,17 @@ finding 4 only for the steps that exist.
    | 9   | faults mfn_cut_swing,   | nothing; both are caught                   |      |                                |
    |     | mfn_cut_lvs             |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 10  | none yet                | Test of the energy bench against the       | 4    | release:bench:rca8_energy      |
-   |     |                         | second method                              |      |                                |
+   | 10  | tests/test_rca8_energy  | the routed block's wiring on each net      | 4    | release:block:adders           |
+   |     | .py (hand sum)          |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 11  | none yet                | Ideal-load test                            | 4    | release:bench:rca8_energy      |
+   | 11  | tests/test_rca8_energy  | nothing                                    |      |                                |
+   |     | .py (ideal load)        |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 12  | tests/test_swing_op.py  | the study_fa10 carry node                  | 5    | release:bench:study            |
    |     | at typ_1p20V_25C        |                                            |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 13  | none yet                | Test of the delay bench against OpenSTA    | 4    | release:bench:rca8_delay       |
+   | 13  | tests/test_rca8_delay   | The OpenSTA path of the same edge, once    | 3    | daxel:liberty                  |
+   |     | .py (eight carries)     | Liberty exists                             |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 14  | flip bench (not met)    | xor_flip is 581 ps against 400 ps after    | 2, 5 | daxel:spec:xor_flip,           |
    |     |                         | extraction; study_fa10 in the study        |      | release:cell:study_fa10        |

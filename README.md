@@ -10,16 +10,19 @@ cell (daxel_maj3_1), all built on a transmission-gate XOR/XNOR core with restori
 | Command      | What it does                                                                  |
 |--------------|-------------------------------------------------------------------------------|
 | `make`       | builds every view (GDS, LEF, extracted netlists), signs off and prints the report |
-| `make check` | rebuilds the views, signs off (which compares the committed LEF with the rebuilt one) and runs pytest |
+| `make check` | rebuilds the views, signs off (which compares the committed LEF and kit adder with the rebuilt ones) and runs pytest |
 
-`make lef-update` copies the rebuilt LEF over the committed lef/daxel.lef after a layout change.
+`make lef-update` copies the rebuilt LEF over the committed lef/daxel.lef after a layout change, and `make kit-update`
+does the same for the kit reference adder (blocks/adders/kit_rca8_abc.v, mapped by Yosys and ABC onto the kit's cells
+alone, and its SPICE form benches/kit_rca8_abc.inc). `make report` prints the sign-off summary with the energy and
+carry ripple of each 8-bit adder beside the kit's.
 `make plan` rewrites the wiring of each recipe with the route planner (daxel/layout/plan.py). It is run
 by hand after a change of columns or widths, and a test holds the committed wiring to the planner's output.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, beside KLayout (with its Python module),
-Magic, Netgen, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `make` runs `signoff run signoff/daxel.toml`. Only
+Magic, Netgen, ngspice, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `make` runs `signoff run signoff/daxel.toml`. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
 
@@ -30,12 +33,13 @@ a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | daxel/tech/sg13g2.toml   | layers and layout-rule values, under the kit's rule names |
 | daxel/layout             | generator (klayout.db) and route planner                  |
 | daxel/cells              | one recipe for each cell                                  |
-| daxel/views              | LEF writer                                                |
+| daxel/views              | LEF writer, Verilog to SPICE netlist converter            |
 | daxel/sizing.py          | schematic sizing sweep (doc/sizing.rst)                   |
 | daxel/report.py          | summary of the sign-off report and the open items         |
 | cells                    | hand-written schematics                                   |
-| benches                  | swing and flip testbenches, run by sign-off               |
+| benches                  | swing, flip, rca8_energy and rca8_delay testbenches, run by sign-off, and the flip study |
+| blocks/adders            | RTL and Yosys script of the kit reference adder           |
 | lef/daxel.lef            | LEF abstracts, generated from the layout                  |
 | signoff                  | sign-off configuration, locked limits, pending list       |
-| doc                      | sizing, layout and design review                          |
+| doc                      | datasheet, sizing, layout, energy, ripple and design review |
 | tests                    | pytest, own inputs in tests/cases, fault patches in tests/faults |

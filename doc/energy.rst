@@ -186,9 +186,10 @@ pMOS, a um of width) of the rca8_fa devices. Table 5 gives the result.
    +--------------+-------+-----------------+
 
 The hand sum of table 6 covers 89 nets with 602.1 fF in all and 1110 rising crossings. It comes
-to 0.912 of the bench's figure, inside the band but near its lower edge. The rest of the bench's
-energy is the short-circuit current of the inverters and the current through the transmission
-gates and holders while they switch, which no capacitance carries.
+to 0.912 of the bench's figure, inside the band but near its lower edge. The hand sum leaves out
+the short-circuit current of the inverters and the current through the transmission gates and
+holders while they switch, which no capacitance carries. That this accounts for the rest was not
+measured.
 
 .. table:: Table 6. Hand sum of rca8_fa at typ_1p20V_25C
 

@@ -98,7 +98,7 @@ OMP_NUM_THREADS=1, on a machine shared with other jobs. The run time is the wall
 ngspice run, from the run folder's time stamps (the four runs ran one after another)::
 
    taskset -c 0-5 signoff sim signoff/daxel.toml rca8_energy -j 1 \
-       --out /tmp/rca8_energy/gear/corners
+       --out build/energy/corners
 
 .. table:: Table 3. Energy per addition (fJ) and ratios against kit_rca8_abc
 
@@ -128,7 +128,7 @@ by the command below. Table 4 gives both. Halving the step moves no energy by mo
 against a limit of 2%::
 
    taskset -c 0-5 signoff sim signoff/daxel.toml rca8_energy --corner typ_1p20V_25C \
-       --at max_step=40p,20p -j 2 --out /tmp/rca8_energy/gear/convergence
+       --at max_step=40p,20p -j 2 --out build/energy/convergence
 
 .. table:: Table 4. Energy per addition (fJ) at two maximum steps, typ_1p20V_25C
 

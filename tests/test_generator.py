@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from daxel.cells import LIBRARY
-from daxel.layout import D, G, Label, Wire
+from daxel.layout import D, G, Label, Pad, Via, Wire
 from daxel.layout.generator import CellBuilder, RecipeError, build_cell, new_layout
 
 # rails of sg13g2_stdcell as its LEF gives them (sg13g2_inv_1: VSS 0 -0.22 W 0.22, VDD 0 3.56 W 4)
@@ -175,3 +175,69 @@ def test_signoff_lists_the_library():
 
     config = Path(__file__).resolve().parents[1] / "signoff" / "daxel.toml"
     assert tomllib.loads(config.read_text())["library"]["cells"] == LIBRARY
+
+
+# ------------------------------------------------------------------------------
+# Channel rows, contact sides, slot pitch and pads
+# ------------------------------------------------------------------------------
+def boxes(builder, layer, net):
+    region = builder.shapes.get((layer, net), db.Region()).merged()
+    return [polygon.bbox() for polygon in region.each()]
+
+
+def test_rows_put_the_devices_against_the_channel():
+    builder = CellBuilder(inverter(ROWS=(1.36, 2.30))).build()
+    gate = builder.placement.g[0]
+    activ = db.Region()
+    for (layer, _), region in builder.shapes.items():
+        if layer == "Activ":
+            activ.insert(region)
+    column = (activ.merged() & db.Region(db.Box(gate - 10, 300, gate + 10, 3480))).each()
+    spans = sorted((polygon.bbox().bottom, polygon.bbox().top) for polygon in column)
+    assert spans == [(960, 1360), (2300, 2900)]
+
+
+def test_rows_across_the_well_rules_fail():
+    with pytest.raises(RecipeError, match="NW.d"):
+        CellBuilder(inverter(ROWS=(1.50, 2.30))).build()
+
+
+def test_channel_side_contacts_face_the_channel():
+    rail = CellBuilder(inverter(ROWS=(1.36, 2.30))).build()
+    channel = CellBuilder(inverter(ROWS=(1.36, 2.30), COLUMNS=[[
+        D("VSS"), G("A", wn=0.4, wp=0.6, pad=(1.9,)), D("Y", side="channel")]])).build()
+    # the nMOS contact of a 0.4 um device sits Cnt.c inside the rail or the channel edge
+    low = min(b.bottom for b in boxes(rail, "Cont", "Y"))
+    high = min(b.bottom for b in boxes(channel, "Cont", "Y"))
+    assert (low, high) == (1030, 1130)
+
+
+def test_slot_pitch_moves_the_gate():
+    builder = CellBuilder(inverter(COLUMNS=[[D("VSS"), G("A", wn=0.4, wp=0.6, pad=(1.9,), pitch=0.50), D("Y")]])).build()
+    assert builder.placement.g[0] - builder.placement.d[0] == 500
+
+
+def test_slot_pitch_below_the_contacted_minimum_fails():
+    recipe = inverter(COLUMNS=[[D("VSS"), G("A", wn=0.4, wp=0.6, pad=(1.9,), pitch=0.20), D("Y")]])
+    with pytest.raises(RecipeError, match="below"):
+        CellBuilder(recipe).build()
+
+
+def test_gate_without_pad_has_no_poly_contact():
+    recipe = inverter(COLUMNS=[[D("VSS"), G("A", wn=0.4, wp=0.6, pad=()), D("Y")]],
+                      WIRES=[Wire("Y", "Metal1", [("d1", "n"), ("d1", "p")]), Pad("A", ("g0", 1.9), "h"),
+                             Wire("A", "Metal1", [("g0", 1.9), (0.2, 1.9)])])
+    builder = CellBuilder(recipe).build()
+    contacts = boxes(builder, "Cont", "A")
+    assert len(contacts) == 1 and contacts[0].center().y == 1900
+
+
+def test_lone_via_landing_is_grown_to_the_area_rule():
+    recipe = inverter(WIRES=[Wire("Y", "Metal1", [("d1", "n"), ("d1", "p")]),
+                             Wire("A", "Metal1", [("g0", 1.9), (0.2, 1.9)]),
+                             Via("A", (0.2, 1.9)), Wire("A", "Metal2", [(0.2, 1.9), (0.2, 1.2)]),
+                             Via("A", (0.2, 1.2))])
+    builder = CellBuilder(recipe).build()
+    rules = builder.rules
+    for polygon in builder.shapes[("Metal1", "A")].merged().each():
+        assert polygon.area() >= rules["M1.d"]

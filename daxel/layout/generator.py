@@ -25,6 +25,8 @@ class D:
     p: str | None = "same"
     contact: bool = True
     contacts: int | tuple = 1       # per slot, or (nMOS row, pMOS row); 0 leaves the strip uncontacted
+    side: str | tuple = "rail"      # contacts at the "rail" or "channel" edge, per slot or (nMOS, pMOS)
+    pitch: float | None = None      # distance (um) from the previous slot, in place of the recipe's
 
     def __post_init__(self):
         if self.p == "same":
@@ -38,9 +40,10 @@ class G:
     p: str | None = "same"
     wn: float = 0.0
     wp: float = 0.0
-    pad: tuple | None = None        # heights (um) of the contacted pads of a shared gate
+    pad: tuple | None = None        # heights (um) of the contacted pads of a shared gate; () for none
     pad_n: tuple | None = None      # split column: pads of the nMOS gate
     pad_p: tuple | None = None      # split column: pads of the pMOS gate
+    pitch: float | None = None      # distance (um) from the previous slot, in place of the recipe's
 
     def __post_init__(self):
         if self.p == "same":
@@ -57,6 +60,14 @@ class Wire:
 
 @dataclass
 class Via:
+    net: str
+    at: tuple
+    orientation: str = "v"
+
+
+@dataclass
+class Pad:
+    """Contacted poly pad, for a pad away from a gate column (on a jog, for example)."""
     net: str
     at: tuple
     orientation: str = "v"
@@ -101,6 +112,15 @@ class CellBuilder:
         self.m2_width = r["Mn.a"] + 10
         self.p_top = self.height - half_tap - r["pSD.d1"] - r["pSD.i"]
 
+        # devices hug the channel when the recipe gives its edges (nMOS top, pMOS bottom)
+        self.rows = None
+        if getattr(recipe, "ROWS", None) is not None:
+            n_top, p_bottom = (self.um(value) for value in recipe.ROWS)
+            well = r.row("nwell_bottom")
+            if n_top > well - r["NW.d"] or p_bottom < well + r["NW.c"]:
+                raise RecipeError(f"{self.name}: ROWS {recipe.ROWS} break NW.d or NW.c")
+            self.rows = (n_top, p_bottom)
+
     # helpers ---------------------------------------------------------------
     def um(self, value):
         return int(round(value * 1000))
@@ -144,6 +164,17 @@ class CellBuilder:
             if slot.n in RAILS + (None,) and slot.p in RAILS + (None,):
                 return rail_gate
             return to_gate
+
+        def step(slot, previous):
+            diffusion = slot if isinstance(slot, D) else previous
+            if slot.pitch is None:
+                return spacing(diffusion)
+            value = self.um(slot.pitch)
+            least = contacted if diffusion.contact else spacing(diffusion)
+            if value < least:
+                raise RecipeError(f"{self.name}: slot pitch {slot.pitch} is below {least / 1000}")
+            return value
+
         placement = Placement()
         self.slots = []
         x = None
@@ -156,12 +187,12 @@ class CellBuilder:
                     if previous is None:
                         x = margin if x is None else x + break_pitch
                     else:
-                        x += spacing(slot)
+                        x += step(slot, previous)
                     placement.d.append(x)
                 elif isinstance(slot, G):
                     if not isinstance(previous, D):
                         raise RecipeError(f"{self.name}: two gates without a diffusion slot between")
-                    x += spacing(previous)
+                    x += step(slot, previous)
                     placement.g.append(x)
                 else:
                     raise RecipeError(f"{self.name}: unknown slot {slot!r}")
@@ -257,18 +288,29 @@ class CellBuilder:
                     count = slot.contacts
                     if isinstance(count, tuple):
                         count = count[0 if row == "n" else 1]
-                    self.draw_contacts(net, row, x, bottom, top, f"d{d_index}", count)
+                    side = slot.side
+                    if isinstance(side, tuple):
+                        side = side[0 if row == "n" else 1]
+                    if side not in ("rail", "channel"):
+                        raise RecipeError(f"{self.name}: d{d_index} contact side {side!r} is not rail or channel")
+                    self.draw_contacts(net, row, x, bottom, top, f"d{d_index}", count, side)
                 d_index += 1
             elif isinstance(slot, G):
                 self.draw_gate(slot, x, g_index)
                 g_index += 1
 
     def row_span(self, row, width):
+        if self.rows is not None:
+            n_top, p_bottom = self.rows
+            span = (n_top - width, n_top) if row == "n" else (p_bottom, p_bottom + width)
+            if span[0] < self.n_bottom or span[1] > self.p_top:
+                raise RecipeError(f"{self.name}: a {width / 1000} um {row} device does not fit ROWS")
+            return span
         if row == "n":
             return self.n_bottom, self.n_bottom + width
         return self.p_top - width, self.p_top
 
-    def draw_contacts(self, net, row, x, bottom, top, name, count=1):
+    def draw_contacts(self, net, row, x, bottom, top, name, count=1, side="rail"):
         r = self.rules
         cont = r["Cnt.a"]
         pitch = cont + r["Cnt.b"]
@@ -278,9 +320,10 @@ class CellBuilder:
         if room < cont + (max(count, 1) - 1) * pitch:
             raise RecipeError(f"{self.name}: {row} diffusion at {name} is too narrow for {count} contacts")
 
-        # contacts sit at the rail side so that the channel stays free for tracks
+        # contacts sit at the rail side so that the channel stays free for tracks, unless the slot
+        # asks for the channel side
         rows = max(count, 1)
-        if row == "n":
+        if (row == "n") == (side == "rail"):
             first = bottom + r["Cnt.c"]
         else:
             first = top - r["Cnt.c"] - cont - (rows - 1) * pitch
@@ -321,7 +364,7 @@ class CellBuilder:
         if self.planning and slot.pad is None and slot.pad_n is None and slot.pad_p is None:
             return
         if slot.n is not None and slot.n == slot.p:
-            pads = self.heights(slot.pad or slot.pad_n, name)
+            pads = self.heights(slot.pad if slot.pad is not None else slot.pad_n, name)
             n_bottom = devices[0][2] - cap
             p_top = devices[1][3] + cap
             self.add("GatPoly", slot.n, (x - gate // 2, n_bottom, x + gate // 2, p_top))
@@ -333,9 +376,9 @@ class CellBuilder:
                 pads = slot.pad
             pads = self.heights(pads, f"{row} gate at {name}")
             if row == "n":
-                self.add("GatPoly", net, (x - gate // 2, bottom - cap, x + gate // 2, max(top + cap, max(pads))))
+                self.add("GatPoly", net, (x - gate // 2, bottom - cap, x + gate // 2, max([top + cap] + pads)))
             else:
-                self.add("GatPoly", net, (x - gate // 2, min(bottom - cap, min(pads)), x + gate // 2, top + cap))
+                self.add("GatPoly", net, (x - gate // 2, min([bottom - cap] + pads), x + gate // 2, top + cap))
             self.draw_pads(net, x, pads)
 
     def heights(self, pads, name):
@@ -345,17 +388,22 @@ class CellBuilder:
             pads = (pads,)
         return sorted(self.um(y) for y in pads)
 
-    def draw_pads(self, net, x, pads):
+    def draw_pads(self, net, x, pads, orientation="v"):
+        if not pads:
+            return
         r = self.rules
         cont = r["Cnt.a"]
         half = cont // 2 + r["Cnt.d"]
         cap = cont // 2 + r["M1.c1"]
+        side = cont // 2
+        if orientation == "h":
+            side, cap = cap, side
 
         # one poly plate under every pad of the column, so no notch opens between two of them
         self.add("GatPoly", net, (x - half, pads[0] - half, x + half, pads[-1] + half))
         for y in pads:
             self.add("Cont", net, (x - cont // 2, y - cont // 2, x + cont // 2, y + cont // 2))
-            self.add("Metal1", net, (x - cont // 2, y - cap, x + cont // 2, y + cap))
+            self.add("Metal1", net, (x - side, y - cap, x + side, y + cap))
 
     # wiring ----------------------------------------------------------------
     def draw_wires(self):
@@ -364,6 +412,11 @@ class CellBuilder:
             if isinstance(wire, Via):
                 self.check_net(wire.net, "via")
                 self.draw_via(wire)
+                continue
+            if isinstance(wire, Pad):
+                self.check_net(wire.net, "pad")
+                x, y = self.point(wire.at)
+                self.draw_pads(wire.net, x, [y], wire.orientation)
                 continue
             if not isinstance(wire, Wire):
                 raise RecipeError(f"{self.name}: unknown wiring item {wire!r}")
@@ -453,6 +506,50 @@ class CellBuilder:
                     closed = region.merged().sized(half).sized(-half)
                     self.shapes[(name, net)] = closed | region
 
+        # poly notches are closed the same way, but never within Gat.d of diffusion
+        activ = db.Region()
+        for (name, _), region in self.shapes.items():
+            if name == "Activ":
+                activ.insert(region)
+        keep_out = activ.merged().sized(self.rules["Gat.d"])
+        half = self.rules["Gat.b"] // 2
+        for (name, net), region in list(self.shapes.items()):
+            if name == "GatPoly" and net:
+                merged = region.merged()
+                added = merged.sized(half).sized(-half) - merged - keep_out
+                self.shapes[(name, net)] = region | added
+
+    def fill_min_area(self):
+        # a lone via landing is below the area rule, so it is lengthened where the spacing allows
+        for layer, area_rule, space_rule in (("Metal1", "M1.d", "M1.b"), ("Metal2", "Mn.d", "Mn.b")):
+            least = self.rules[area_rule]
+            space = self.rules[space_rule]
+            for (name, net), region in list(self.shapes.items()):
+                if name != layer or not net:
+                    continue
+                others = db.Region()
+                for (other_name, other_net), other in self.shapes.items():
+                    if other_name == layer and other_net != net:
+                        others.insert(other)
+                grown = region.merged()
+                for polygon in region.merged().each():
+                    if polygon.area() >= least:
+                        continue
+                    box = polygon.bbox()
+                    for vertical in (box.height() >= box.width(), box.height() < box.width()):
+                        span = box.width() if vertical else box.height()
+                        extra = -(-(least - polygon.area()) // span // 10) * 10 + 10
+                        candidates = ([db.Box(box.left, box.top, box.right, box.top + extra),
+                                       db.Box(box.left, box.bottom - extra, box.right, box.bottom)] if vertical else
+                                      [db.Box(box.right, box.bottom, box.right + extra, box.top),
+                                       db.Box(box.left - extra, box.bottom, box.left, box.top)])
+                        fit = [c for c in candidates
+                               if (db.Region(c).sized(space - 1) & others).is_empty()]
+                        if fit:
+                            grown.insert(fit[0])
+                            break
+                self.shapes[(name, net)] = grown.merged()
+
     # own checks --------------------------------------------------------------
     def check(self):
         by_layer = {}
@@ -485,6 +582,7 @@ class CellBuilder:
         self.draw_wires()
         self.draw_labels()
         self.close_notches()
+        self.fill_min_area()
         self.check()
         return self
 

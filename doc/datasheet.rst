@@ -18,9 +18,9 @@ The cells built so far are listed in table 1. The areas are those of `signoff ru
    +------------------+---------------------------------+-----------------------+-------------+------------+
    | Cell             | Function                        | Ports                 | Transistors | Area (um2) |
    +==================+=================================+=======================+=============+============+
-   | daxel_xorxnor2_1 | X = A ^ B, XN = !(A ^ B)        | A B X XN VDD VSS      | 18          | 34.474     |
+   | daxel_xorxnor2_1 | X = A ^ B, XN = !(A ^ B)        | A B X XN VDD VSS      | 18          | 32.659     |
    +------------------+---------------------------------+-----------------------+-------------+------------+
-   | daxel_fa_1       | S = A ^ B ^ CI,                 | A B CI CO S VDD VSS   | 28          | 52.618     |
+   | daxel_fa_1       | S = A ^ B ^ CI,                 | A B CI CO S VDD VSS   | 28          | 48.989     |
    |                  | CO = AB + CI (A ^ B)            |                       |             |            |
    +------------------+---------------------------------+-----------------------+-------------+------------+
    | daxel_fa_2       | as daxel_fa_1, twice the output | A B CI CO S VDD VSS   | 28          | 52.618     |
@@ -32,6 +32,8 @@ The cells built so far are listed in table 1. The areas are those of `signoff ru
    +------------------+---------------------------------+-----------------------+-------------+------------+
 
 The device widths, and the schematic sweep that chose them, are given in doc/sizing.rst.
+daxel_xorxnor2_1 and daxel_fa_1 are drawn in the compact layout style of doc/layout.rst, with narrower input
+inverters and pMOS core legs (doc/sizing.rst section 7), and the other three cells keep their first layouts.
 
 -----------
 2. Circuits
@@ -61,60 +63,82 @@ core_xnor, core_xor, co_n or s_n.
 3. Extracted measurements
 -------------------------
 
-The figures below come from the swing and flip benches on the extracted layouts, in the run of
-`signoff run signoff/daxel.toml` on this change's tree of 2026-12-20 (eight cores). The swing is the worst difference
-between a node's high and low levels, read 2 ns after each input change over every input state entered from every
-other, in percent of VDD. The flip is the time from an input edge until core_xor and core_xnor, and s_n where a holder
-carries it, settle within 10% of VDD of their rails. The flip bench walks the same states as the swing bench, each held
-for 1 ns instead of 2.5 ns, and a node that is still outside its band at the end of a state counts as a miss. The worst
-of 30 mismatch samples is given in table 2. The previous run, on the swing deck's 2.5 ns states, gave the same figures
-to 0.1 ps in every cell and corner.
+The figures below come from the swing and flip benches on the extracted layouts, in run
+`signoff run signoff/daxel.toml` of the compact layouts (eight cores, 2026-12-20). The swing is the worst
+difference between a node's high and low levels, read 2 ns after each input change over every input state
+entered from every other, in percent of VDD. The flip is the time from an input edge until core_xor and
+core_xnor, and s_n where a holder carries it, settle within 10% of VDD of their rails. The flip bench walks the
+same states as the swing bench, each held for 1 ns, and a node that is still outside its band at the end of a
+state counts as a miss. The worst of 30 mismatch samples is given in table 2, with the first layouts beside it.
 
 .. table:: Table 2. Worst flip (ps) over 30 samples, limit 400 ps
 
-   +------------------+-----------------+---------------+---------------+
-   | Cell             | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
-   +==================+=================+===============+===============+
-   | daxel_xorxnor2_1 | 415.0           | 341.8         | 370.5         |
-   +------------------+-----------------+---------------+---------------+
-   | daxel_fa_1       | 580.5           | 468.0         | 505.2         |
-   +------------------+-----------------+---------------+---------------+
-   | daxel_fa_2       | 594.5           | 488.3         | 530.8         |
-   +------------------+-----------------+---------------+---------------+
-   | daxel_ha_1       | 472.2           | 367.1         | 389.6         |
-   +------------------+-----------------+---------------+---------------+
-   | daxel_maj3_1     | 434.0           | 354.7         | 394.7         |
-   +------------------+-----------------+---------------+---------------+
+   +------------------+---------+-----------------+---------------+---------------+
+   | Cell             | Layout  | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
+   +==================+=========+=================+===============+===============+
+   | daxel_xorxnor2_1 | compact | 346.4           | 262.2         | 311.6         |
+   |                  +---------+-----------------+---------------+---------------+
+   |                  | first   | 415.0           | 341.8         | 370.5         |
+   +------------------+---------+-----------------+---------------+---------------+
+   | daxel_fa_1       | compact | 532.1           | 413.3         | 463.0         |
+   |                  +---------+-----------------+---------------+---------------+
+   |                  | first   | 580.5           | 468.0         | 505.2         |
+   +------------------+---------+-----------------+---------------+---------------+
+   | daxel_fa_2       | first   | 594.5           | 488.3         | 530.8         |
+   +------------------+---------+-----------------+---------------+---------------+
+   | daxel_ha_1       | first   | 472.2           | 367.1         | 389.6         |
+   +------------------+---------+-----------------+---------------+---------------+
+   | daxel_maj3_1     | first   | 434.0           | 354.7         | 394.7         |
+   +------------------+---------+-----------------+---------------+---------------+
 
-Every cell keeps a swing of at least 99.999% on its core nodes and 100% on its outputs at all six corners. The flip
-limit of 400 ps is missed by every cell at slow_1p08V_m40C and by the adders at all three corners. The schematic gives
-299 ps for daxel_fa_1, and the extracted cell without its wiring capacitors 244 ps, so the miss is the wiring of the
-present layout (doc/sizing.rst section 6 and doc/layout.rst section 4). The row stands open in signoff/pending.
+Every cell keeps a swing of at least 99.999% on its core nodes and 100% on its outputs at all six corners.
+daxel_xorxnor2_1 now holds the flip limit at all three corners. daxel_fa_1 is 42 to 55 ps faster than in its
+first layout but still misses at all three, and the flip row stands open in signoff/pending. Without its wiring
+capacitors the extracted daxel_fa_1 settles in 265 ps at slow_1p08V_m40C (doc/sizing.rst section 7), so the
+miss is still the wiring, 15.0 fF in the compact layout against the goal of 10.0 fF.
 
 ---------
 4. Status
 ---------
 
-The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 1.15 to 1.19 times that of the
-kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.75 to 2.21 times, at the four library corners, with the
-cells abutted and no wiring between them (doc/energy.rst and doc/ripple.rst, run `signoff run signoff/daxel.toml` on
-this change's tree of 2026-12-20). The open items of the cells are listed in table 3. Liberty, Verilog and the routed
+The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.942 to 0.969 times that
+of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.46 to 1.79 times, at the four library
+corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` of the compact
+layouts). The first layouts gave 1.149 to 1.188 and 1.75 to 2.21. Table 3 gives the figures at each corner.
+
+.. table:: Table 3. rca8_fa against kit_rca8_abc
+
+   +-----------------+-------------------+--------------+-------------------+--------------+
+   | Corner          | Energy (fJ)       | Energy ratio | Ripple (ps)       | Ripple ratio |
+   +=================+===================+==============+===================+==============+
+   | typ_1p20V_25C   | 224.0             | 0.954        | 1349.0            | 1.546        |
+   +-----------------+-------------------+--------------+-------------------+--------------+
+   | slow_1p08V_125C | 180.4             | 0.962        | 2283.2            | 1.666        |
+   +-----------------+-------------------+--------------+-------------------+--------------+
+   | slow_1p08V_m40C | 176.8             | 0.969        | 2465.6            | 1.791        |
+   +-----------------+-------------------+--------------+-------------------+--------------+
+   | fast_1p32V_m40C | 274.3             | 0.942        | 846.2             | 1.460        |
+   +-----------------+-------------------+--------------+-------------------+--------------+
+
+The energy row (at most 1.0) is now met. The aim of 0.9 or less that plan step 2 set for the compact layouts is
+not, and the ripple stays above the 1.2 to 1.4 that section 4.4 of the plan expects before the
+alternating-carry cell. The open items of the cells are listed in table 4. Liberty, Verilog and the routed
 block follow in later steps.
 
-.. table:: Table 3. Open items
+.. table:: Table 4. Open items
 
    +----------------------------------+------------------------------------------------------------------+
    | Item                             | State                                                            |
    +==================================+==================================================================+
-   | flip row                         | missed, 431 to 594 ps against 400 ps                             |
+   | flip row                         | missed by daxel_fa_1 (413 to 532 ps) and by the three cells in   |
+   |                                  | their first layouts, against 400 ps                              |
    +----------------------------------+------------------------------------------------------------------+
-   | daxel_fa_1 area goal             | missed, 29 sites against 25 (45.4 um2)                           |
+   | daxel_fa_1 area goal             | missed, 27 sites against 25 (45.4 um2)                           |
    +----------------------------------+------------------------------------------------------------------+
-   | wiring goals                     | missed by all five cells, 12.0 to 20.9 fF against 6.0 to 10.0 fF |
+   | wiring goals                     | missed by all five cells, 8.66 to 19.96 fF against 6.0 to        |
+   |                                  | 10.0 fF                                                          |
    +----------------------------------+------------------------------------------------------------------+
-   | energy row                       | missed, 1.149 to 1.188 against 1.0                               |
-   +----------------------------------+------------------------------------------------------------------+
-   | ripple row (stretch)             | missed, 1.748 to 2.208 against 1.0                               |
+   | ripple row (stretch)             | missed, 1.460 to 1.791 against 1.0                               |
    +----------------------------------+------------------------------------------------------------------+
    | Liberty, Verilog, routed block   | not built yet                                                    |
    +----------------------------------+------------------------------------------------------------------+

@@ -263,13 +263,13 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
    +------+------------------------------------------------------------------------------------------------------+
 
 The coverage of each finding is given in table 4. Finding 7 is held in full by the checks of table
-2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 misses (52.6 um2, 29 sites, in run
-`signoff run signoff/daxel.toml`), so the goal stands open in signoff/pending. The flip bench now measures findings 14 and 16
+2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 misses (49.0 um2, 27 sites, in run
+`signoff run signoff/daxel.toml` of the compact layouts), so the goal stands open in signoff/pending. The flip bench now measures findings 14 and 16
 after extraction, and the row misses its limit, so both stay open. .ci/run covers the budget of
 finding 4 only for the steps that exist. The rca8_energy and rca8_delay benches now measure
 findings 5, 10, 11 and 13 on abutted extracted cells (doc/energy.rst, doc/ripple.rst). The energy
-row misses (1.149 to 1.188), so finding 5 holds the library to the lower kit adder and stays open
-with the row. Until Liberty exists, the second method of finding 13 is eight times the carry delay
+row missed on the first layouts (1.149 to 1.188) and is met on the compact layouts (0.942 to 0.969),
+with the library held to the lower kit adder as finding 5 asks. Until Liberty exists, the second method of finding 13 is eight times the carry delay
 of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan.
 
 .. table:: Table 4. Coverage of the findings
@@ -287,7 +287,7 @@ of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 4   | partly, .ci/run         | Step times for characterisation            | 3    | daxel:liberty                  |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 5   | rca8_energy bench       | nothing; the ratio is taken against the    |      | daxel:spec:energy (not met)    |
+   | 5   | rca8_energy bench       | nothing; the ratio is taken against the    |      |                                |
    |     |                         | lower of both kit adders                   |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 6   | lef, rebuilt,           | Sign-off routed on the block               | 4    | release:block:adders           |
@@ -312,8 +312,9 @@ of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan
    | 13  | tests/test_rca8_delay   | The OpenSTA path of the same edge, once    | 3    | daxel:liberty                  |
    |     | .py (eight carries)     | Liberty exists                             |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 14  | flip bench (not met)    | xor_flip is 581 ps against 400 ps after    | 2, 5 | daxel:spec:xor_flip,           |
-   |     |                         | extraction; study_fa10 in the study        |      | release:cell:study_fa10        |
+   | 14  | flip bench (not met)    | daxel_fa_1 flips in 532 ps against 400 ps  | 2, 5 | daxel:spec:xor_flip,           |
+   |     |                         | in its compact layout; study_fa10 in the   |      | release:cell:study_fa10        |
+   |     |                         | study                                      |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 15  | none yet                | study_fa10b and its flip row in the study  | 5    | release:cell:study_fa10b,      |
    |     |                         |                                            |      | release:bench:study            |
@@ -369,3 +370,37 @@ split among the outputs that toggle in it, after the load energy of each of thos
 subtracted. A test must show that the Liberty energies summed for one daxel_xorxnor2_1 event and for
 one daxel_fa_1 event equal the simulated supply energy of that event. The case stands in
 signoff/pending as review:energy_split, and nothing has been simulated for it yet.
+
+------------------------------
+3. Review of the wiring change
+------------------------------
+
+The first five layouts passed the drawn checks but carried about twice the wiring of comparable kit
+cells, so the plan gained wiring goals and the compact layout style. A review of that change found the
+faults in table 6. daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style (doc/layout.rst),
+and the figures quoted below come from run `signoff run signoff/daxel.toml` of that change.
+
+.. table:: Table 6. Findings of the review of the wiring change
+
+   +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
+   | No. | Title                    | Severity | Fix                                 | Covered by                          |
+   +=====+==========================+==========+=====================================+=====================================+
+   | 20  | Widening the carry gates | high     | The carry transmission gates are    | flip bench; doc/sizing.rst section  |
+   |     | for ripple slows the     |          | sized with the core and never       | 7 (the carry gates stay at          |
+   |     | core                     |          | widened for the ripple alone.       | 0.30/0.30 um)                       |
+   +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
+   | 21  | A cell total can hide a  | medium   | daxel_fa_2 is held to 10.0 fF. The  | doc/layout.rst table 3 from the     |
+   |     | heavy core node          |          | layout document gives the wiring of | sign-off extraction; flip bench;    |
+   |     |                          |          | core_xor, core_xnor, a_n, b_n, s_n, | wiring goals                        |
+   |     |                          |          | ci_n and co_n beside each total.    |                                     |
+   +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
+   | 22  | Sizing the carry for     | medium   | The carry sizing is bounded by the  | rca8_energy and rca8_delay benches; |
+   |     | ripple runs into the     |          | energy row at every library corner, | the CI inverter sweep against the   |
+   |     | energy row               |          | and the CI inverter is sized with   | energy row is not run yet           |
+   |     |                          |          | the carry path.                     |                                     |
+   +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
+   | 23  | Two-finger input         | medium   | Each input inverter is one stripe,  | SITES check of the generator        |
+   |     | inverters do not fit 25  |          | and a recipe's width is checked     | (tests/test_generator.py); flip     |
+   |     | sites                    |          | against its SITES before drawing.   | study of doc/sizing.rst section 7   |
+   +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
+

@@ -134,7 +134,9 @@ The ripple of every path is given in table 3, in ps.
    |              | S7 fall     | 1651.0        | 2758.0          | 2848.3          | 1041.1          |
    +--------------+-------------+---------------+-----------------+-----------------+-----------------+
 
-The worst ripple of each adder, the ratio and the ngspice run time of each corner are given in table 4.
+The tables of this section were made on the first layouts of daxel_fa_1 and daxel_xorxnor2_1 (commit
+37712b5). The compact layouts give a ripple ratio of 1.460 to 1.791 (doc/datasheet.rst section 4). The worst
+ripple of each adder, the ratio and the ngspice run time of each corner are given in table 4.
 kit_rca8_abc is the faster kit adder at every corner, and its slowest path is CI to S7 on the rise.
 
 .. table:: Table 4. Worst ripple and ratio

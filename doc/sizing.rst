@@ -10,16 +10,18 @@ L = 0.13 um and ng = 1. The widths were found by a sweep on the schematics at th
 corners, with the typical corner reported beside them.
 
 daxel_fa_2, daxel_ha_1 and daxel_maj3_1 are built on the same core and keep the input inverter,
-core and holder widths of daxel_fa_1, so that their layouts can share its columns. Only their pass
-legs, the pull-up of daxel_ha_1 and their output inverters were swept (section 4).
+core and holder widths that the sweep chose, so that their layouts can share its columns. Only their
+pass legs, the pull-up of daxel_ha_1 and their output inverters were swept (section 4).
+daxel_xorxnor2_1 and daxel_fa_1 now take the narrower input inverters and pMOS core legs of their
+compact layouts (section 7).
 
 All figures in this document are schematic figures. They contain the devices' own diffusion and
 gate capacitance but no wiring capacitance, and no mismatch. The extracted figures will come from
 the flip and swing benches, which run on the extracted layout in a later change.
 
----------------------
+-------------------
 1. Roles and widths
----------------------
+-------------------
 
 The chosen width of each role is given in table 1, with the row limit that the layout imposes.
 Widths are multiples of 5 nm and at least 0.30 um. The layout recipes must use these widths, or
@@ -63,9 +65,9 @@ role with an optimum inside its range. It alone charges core_xnor and s_n when (
 is entered, and it opposes core_xnor when A or B falls from (1, 1, x). Note that the output
 inverters (0.30/0.30 um) are much weaker than the kit's sg13g2_inv_1 (0.74/1.12 um).
 
------------
+--------
 2. Sweep
------------
+--------
 
 2.1 Testbench
 ~~~~~~~~~~~~~
@@ -197,9 +199,9 @@ Every candidate kept 100% swing and a correct truth table at every corner. Candi
 selected. Candidate d2 (nMOS core legs at 0.30 um) is within 1.2 ps of it at slow_1p08V_m40C but
 17.6 ps slower at sf_1p08V_m40C (253.5 ps against 235.9 ps).
 
--------------
+----------
 3. Results
--------------
+----------
 
 The worst figures of the committed schematics are given in table 5. They come from the run
 `python3 -m daxel.sizing` (5 ps maximum step), and the transition of each worst flip is given as
@@ -231,9 +233,9 @@ within the row limits reached it, because the limiting transitions raise core_xo
 where the core gate also charges s_n through the sum gate against Mfn. The margin to the 400 ps
 sign-off limit is about 100 ps before wiring capacitance and mismatch are added.
 
------------------------------
+---------------------------
 4. Cells on the shared core
------------------------------
+---------------------------
 
 4.1 Circuits
 ~~~~~~~~~~~~
@@ -480,12 +482,12 @@ at once, and the full sweep of all four groups took about 13 minutes on the proj
 command exits with status 1 when the committed schematics of a group show a fault, or when their
 widths differ from the candidate that the full sweep of that group selects.
 
--------------------------
+-----------------------
 6. Extracted flip study
--------------------------
+-----------------------
 
 The flip row of signoff/daxel.limits.toml (at most 400 ps over 30 mismatch samples at the three -40 C
-corners) misses on the extracted layout. This section estimates which width and wiring changes
+corners) missed on the extracted first layouts, on which this section was run (before section 7). This section estimates which width and wiring changes
 would bring the nominal flip at slow_1p08V_m40C under 360 ps, which leaves about 40 ps for mismatch.
 Every figure in it is an estimate from edited copies of the extracted netlists. No layout was drawn,
 extracted or checked for any of the changes.
@@ -803,3 +805,86 @@ status 1 and writes no table when a netlist is missing or cannot be read, when a
 unknown role or net, a role that no device has or a factor that is not a positive number (0 is
 allowed for the wiring), or when an ngspice run fails. The five commands made 70 runs, which took
 16 minutes of ngspice time, or 6 minutes with three runs at once while other jobs shared the machine.
+
+------------------
+7. Compact layouts
+------------------
+
+daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style of doc/layout.rst. Two roles
+changed width for it, as given in table 18. A gate that is contacted below the nMOS row (level B1)
+must keep 0.14 um (Cnt.e) between its contact and the Activ, so its nMOS device can be at most
+0.50 um wide, and a gate contacted above the pMOS row (level P2) at most 0.70 um. The router needs
+those pads, because the channel between the rows holds only two tracks.
+
+.. table:: Table 18. Widths of the compact layouts (um)
+
+   +--------------------+-------------------------------+------+----------------+---------------+
+   | Role               | Instances                     | Type | First layouts  | Compact       |
+   +====================+===============================+======+================+===============+
+   | Input inverter     | XMNA XMNB XMNC                | n    | 0.60           | 0.50          |
+   |                    +-------------------------------+------+----------------+---------------+
+   |                    | XMPA XMPB XMPC                | p    | 0.80           | 0.70          |
+   +--------------------+-------------------------------+------+----------------+---------------+
+   | Core TG            | XMPX1 XMPX2 XMPXN1 XMPXN2     | p    | 0.80           | 0.70          |
+   +--------------------+-------------------------------+------+----------------+---------------+
+
+The other roles keep table 1. The schematic sweep of section 2 still selects 0.60/0.80 um for the
+input inverters and 0.80 um for the pMOS core legs, so `python3 -m daxel.sizing` now reports that
+the committed pair differs from its candidate and exits with status 1.
+
+7.1 Flip study on the compact layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flip study of section 6 was run again on the extracted compact layouts (`make extract`, then the
+command under table 19). Each case scales the widths of one or more roles in copies of the
+extracted netlists, at slow_1p08V_m40C, with no mismatch. The nominal flip of each case is given in
+table 19. The layouts were not redrawn for any case.
+
+.. table:: Table 19. Nominal flip at slow_1p08V_m40C on the compact layouts (ps)
+
+   +--------------+----------------------------------------+------------------+------------+
+   | Case         | Edit                                   | daxel_xorxnor2_1 | daxel_fa_1 |
+   +==============+========================================+==================+============+
+   | base         | none                                   | 328.0            | 502.6      |
+   +--------------+----------------------------------------+------------------+------------+
+   | inv_row      | input inverters 0.77/1.05 um, the      | 256.4            | 419.4      |
+   |              | widest single stripe of the rows       |                  |            |
+   +--------------+----------------------------------------+------------------+------------+
+   | inv_1.2      | input inverters 0.60/0.84 um           | 292.0            | 446.9      |
+   +--------------+----------------------------------------+------------------+------------+
+   | core_p_1.15  | pMOS core legs 0.805 um                | 320.1            | 485.9      |
+   +--------------+----------------------------------------+------------------+------------+
+   | core_0.85    | core legs 0.34/0.595 um                | 337.8            | 529.7      |
+   +--------------+----------------------------------------+------------------+------------+
+   | mfp_1.3      | Mfp 0.65 um                            | 342.1            | 517.9      |
+   +--------------+----------------------------------------+------------------+------------+
+   | mfn_1.5      | Mfn 0.45 um                            | 352.1            | 530.4      |
+   +--------------+----------------------------------------+------------------+------------+
+   | carry_1.5    | carry legs 0.45/0.45 um                | 328.0            | 515.2      |
+   +--------------+----------------------------------------+------------------+------------+
+   | wire0        | no wiring capacitors                   | 184.3            | 264.5      |
+   +--------------+----------------------------------------+------------------+------------+
+   | row_core     | inv_row with core legs 0.46/0.805 um   | 250.2            | 420.7      |
+   +--------------+----------------------------------------+------------------+------------+
+   | row_sum_1.5  | inv_row with sum legs 0.45/0.45 um     | 256.4            | 416.4      |
+   +--------------+----------------------------------------+------------------+------------+
+
+The command was::
+
+   python3 benches/flip_study.py --corners slow_1p08V_m40C --table compact --jobs 8 "base=" \
+       "inv_row=inv_n*1.54,inv_p*1.5" "inv_1.2=inv_n*1.2,inv_p*1.2" "core_p_1.15=core_p*1.15" \
+       "core_0.85=core_n*0.85,core_p*0.85" "mfp_1.3=mfp*1.3" "mfn_1.5=mfn*1.5" \
+       "carry_1.5=carry_n*1.5,carry_p*1.5" "wire0=wire*0"
+
+and, for the last two rows, the same command with --table compact2 and the cases
+"row_core=inv_n*1.54,inv_p*1.5,core_n*1.15,core_p*1.15" and
+"row_sum_1.5=inv_n*1.54,inv_p*1.5,sum_n*1.5,sum_p*1.5".
+
+The input inverters are the one strong lever. As wide single stripes they take daxel_fa_1 from 503 to
+419 ps, which is still above the 360 ps that would leave 40 ps for mismatch. Wider carry legs make the
+flip slower (515 ps), as finding 20 of doc/design_review.rst predicts, and wider holders do too. The
+committed widths were kept. Wider input inverters would load A, B and CI and the nets a_n and b_n,
+and at 0.94 to 0.97 the energy row has too little margin to pay for them without a new energy run,
+which was not made. The CI and CO inverters were not swept against the energy row either. Both stay
+open with the flip row.
+

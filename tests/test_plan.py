@@ -87,7 +87,8 @@ def test_split_gate_without_room_fails():
         planned(recipe)
 
 
-@pytest.mark.parametrize("name", LIBRARY)
+@pytest.mark.parametrize("name", [name for name in LIBRARY if hasattr(
+    __import__(f"daxel.cells.{name}", fromlist=["NAME"]), "PLAN_SEED")])
 def test_committed_wires_are_the_planner_output(name):
     import importlib
 

@@ -1,4 +1,4 @@
 # ------------------------------------------------------------------------------
 # __init__.py : layout generator
 # ------------------------------------------------------------------------------
-from daxel.layout.generator import D, G, Label, Pad, Via, Wire, RecipeError  # noqa: F401
+from daxel.layout.generator import D, G, Label, Pad, Via, Wire, RecipeError, arrange  # noqa: F401

@@ -2,7 +2,7 @@
 # generator.py : row-cell layout from a recipe and the rule table
 # ------------------------------------------------------------------------------
 import importlib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -25,7 +25,7 @@ class D:
     p: str | None = "same"
     contact: bool = True
     contacts: int | tuple = 1       # per slot, or (nMOS row, pMOS row); 0 leaves the strip uncontacted
-    side: str | tuple = "rail"      # contacts at the "rail" or "channel" edge, per slot or (nMOS, pMOS)
+    side: str | tuple | None = None  # contacts at the "rail" or "channel" edge; default CONTACT_SIDE
     pitch: float | None = None      # distance (um) from the previous slot, in place of the recipe's
 
     def __post_init__(self):
@@ -211,6 +211,10 @@ class CellBuilder:
         if placement.width % site:
             raise RecipeError(f"{self.name}: width {placement.width / 1000} um is not a multiple of "
                               f"{site / 1000} um")
+        sites = getattr(self.recipe, "SITES", None)
+        if sites is not None and placement.width > sites * site:
+            raise RecipeError(f"{self.name}: the columns need {placement.width // site} sites, "
+                              f"more than the {sites} of SITES")
         self.placement = placement
         self.width = placement.width
         return placement
@@ -284,11 +288,19 @@ class CellBuilder:
                         continue
                     height = min(heights)
                     bottom, top = self.row_span(row, height)
+                    side = slot.side or getattr(self.recipe, "CONTACT_SIDE", "rail")
+                    if net in RAILS and self.rows is not None and getattr(self.recipe, "RAIL_REACH", False):
+                        # the source reaches toward its rail and is contacted there, which frees the
+                        # levels between its row and the channel for tracks across the slot
+                        if row == "n":
+                            bottom = min(bottom, r.row("tap_height") // 2 + r["pSD.c1"] + r["pSD.d"])
+                        else:
+                            top = max(top, self.height - r.row("tap_height") // 2 - r["pSD.d1"] - r["pSD.c"])
+                        side = "rail"
                     self.add("Activ", net, (x - cont // 2 - r["Cnt.c"], bottom, x + cont // 2 + r["Cnt.c"], top))
                     count = slot.contacts
                     if isinstance(count, tuple):
                         count = count[0 if row == "n" else 1]
-                    side = slot.side
                     if isinstance(side, tuple):
                         side = side[0 if row == "n" else 1]
                     if side not in ("rail", "channel"):
@@ -345,6 +357,11 @@ class CellBuilder:
         gate = r["Gat.a1"]
         cap = r["Gat.c"]
         name = f"g{index}"
+        entry = getattr(self.recipe, "PADS", {}).get(name)
+        if entry:
+            slot = replace(slot, pad=tuple(entry["np"]) if "np" in entry else slot.pad,
+                           pad_n=tuple(entry["n"]) if "n" in entry else slot.pad_n,
+                           pad_p=tuple(entry["p"]) if "p" in entry else slot.pad_p)
         devices = []
         for row, net, width in (("n", slot.n, slot.wn), ("p", slot.p, slot.wp)):
             if net is None:
@@ -365,43 +382,61 @@ class CellBuilder:
             return
         if slot.n is not None and slot.n == slot.p:
             pads = self.heights(slot.pad if slot.pad is not None else slot.pad_n, name)
-            n_bottom = devices[0][2] - cap
-            p_top = devices[1][3] + cap
+            n_bottom = min([devices[0][2] - cap] + pads)
+            p_top = max([devices[1][3] + cap] + pads)
             self.add("GatPoly", slot.n, (x - gate // 2, n_bottom, x + gate // 2, p_top))
-            self.draw_pads(slot.n, x, pads)
+            self.draw_pads(slot.n, x, pads, name=name)
             return
         for row, net, bottom, top in devices:
             pads = slot.pad_n if row == "n" else slot.pad_p
             if pads is None and len(devices) == 1:
                 pads = slot.pad
-            pads = self.heights(pads, f"{row} gate at {name}")
-            if row == "n":
-                self.add("GatPoly", net, (x - gate // 2, bottom - cap, x + gate // 2, max([top + cap] + pads)))
-            else:
-                self.add("GatPoly", net, (x - gate // 2, min([bottom - cap] + pads), x + gate // 2, top + cap))
-            self.draw_pads(net, x, pads)
+            label = f"{row} gate at {name}"
+            pads = self.heights(pads, label)
+            low = min([bottom - cap] + pads)
+            high = max([top + cap] + pads)
+            self.add("GatPoly", net, (x - gate // 2, low, x + gate // 2, high))
+            self.draw_pads(net, x, pads, name=label)
 
     def heights(self, pads, name):
         if pads is None:
             raise RecipeError(f"{self.name}: {name} has no pad")
         if isinstance(pads, (int, float)):
             pads = (pads,)
-        return sorted(self.um(y) for y in pads)
+        # a pad is a height, or (height, "h") for end caps to the sides
+        self.turns = getattr(self, "turns", {})
+        values = []
+        for pad in pads:
+            height, turn = (pad, "v") if isinstance(pad, (int, float)) else pad
+            if turn not in ("v", "h"):
+                raise RecipeError(f"{self.name}: {name} pad turn {turn!r} is not v or h")
+            values.append(self.um(height))
+            self.turns[(name, self.um(height))] = turn
+        return sorted(values)
 
-    def draw_pads(self, net, x, pads, orientation="v"):
+    def draw_pads(self, net, x, pads, orientation="v", name=None):
         if not pads:
             return
         r = self.rules
         cont = r["Cnt.a"]
         half = cont // 2 + r["Cnt.d"]
-        cap = cont // 2 + r["M1.c1"]
-        side = cont // 2
-        if orientation == "h":
-            side, cap = cap, side
 
-        # one poly plate under every pad of the column, so no notch opens between two of them
-        self.add("GatPoly", net, (x - half, pads[0] - half, x + half, pads[-1] + half))
+        # one poly plate under every pad of the column, so no notch opens between two of them,
+        # unless the pads are far apart, when each gets its own plate on the gate
+        plates = [[pads[0], pads[0]]]
+        for y in pads[1:]:
+            if self.rows is None or y - plates[-1][1] <= 2 * half + self.rules["Gat.b"]:
+                plates[-1][1] = y
+            else:
+                plates.append([y, y])
+        for low, high in plates:
+            self.add("GatPoly", net, (x - half, low - half, x + half, high + half))
         for y in pads:
+            turn = getattr(self, "turns", {}).get((name, y), orientation)
+            cap = cont // 2 + r["M1.c1"]
+            side = cont // 2
+            if turn == "h":
+                side, cap = cap, side
             self.add("Cont", net, (x - cont // 2, y - cont // 2, x + cont // 2, y + cont // 2))
             self.add("Metal1", net, (x - side, y - cap, x + side, y + cap))
 
@@ -520,7 +555,8 @@ class CellBuilder:
                 self.shapes[(name, net)] = region | added
 
     def fill_min_area(self):
-        # a lone via landing is below the area rule, so it is lengthened where the spacing allows
+        # a lone via landing is below the area rule, so it is lengthened where the spacing allows;
+        # in the compact style the piece first becomes its bounding box, so no notch is left
         for layer, area_rule, space_rule in (("Metal1", "M1.d", "M1.b"), ("Metal2", "Mn.d", "Mn.b")):
             least = self.rules[area_rule]
             space = self.rules[space_rule]
@@ -536,9 +572,13 @@ class CellBuilder:
                     if polygon.area() >= least:
                         continue
                     box = polygon.bbox()
+                    if self.rows is not None:
+                        grown.insert(box)
+                        if box.area() >= least:
+                            continue
                     for vertical in (box.height() >= box.width(), box.height() < box.width()):
                         span = box.width() if vertical else box.height()
-                        extra = -(-(least - polygon.area()) // span // 10) * 10 + 10
+                        extra = -(-(least - box.area()) // span // 10) * 10 + 10
                         candidates = ([db.Box(box.left, box.top, box.right, box.top + extra),
                                        db.Box(box.left, box.bottom - extra, box.right, box.bottom)] if vertical else
                                       [db.Box(box.right, box.bottom, box.right + extra, box.top),
@@ -608,6 +648,13 @@ class CellBuilder:
             number, datatype = self.rules.layer(layer)
             cell.shapes(layout.layer(number, datatype)).insert(db.Text(text, db.Trans(x, y)))
         return cell
+
+
+def arrange(groups, order):
+    """Groups of slots in the given order, each (index, flipped); a flipped group is reversed."""
+    if sorted(index for index, _ in order) != list(range(len(groups))):
+        raise RecipeError(f"order {order} does not use each of the {len(groups)} groups once")
+    return [list(reversed(groups[index])) if flipped else list(groups[index]) for index, flipped in order]
 
 
 def recipe(name):

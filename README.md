@@ -16,8 +16,10 @@ cell (daxel_maj3_1), all built on a transmission-gate XOR/XNOR core with restori
 does the same for the kit reference adder (blocks/adders/kit_rca8_abc.v, mapped by Yosys and ABC onto the kit's cells
 alone, and its SPICE form benches/kit_rca8_abc.inc). `make report` prints the sign-off summary with the energy and
 carry ripple of each 8-bit adder beside the kit's.
-`make plan` rewrites the wiring of each recipe with the route planner (daxel/layout/plan.py). It is run
-by hand after a change of columns or widths, and a test holds the committed wiring to the planner's output.
+`make route` rewrites the wiring of daxel_xorxnor2_1 and daxel_fa_1 with the level router
+(daxel/layout/route.py), which also searches the order of their groups, and `make plan` that of the other three
+cells with the route planner of the first layouts (daxel/layout/plan.py). Both are run by hand after a change of
+columns or widths, and tests hold the committed wiring to their output.
 
 ## Tools
 
@@ -31,7 +33,7 @@ a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | Path                     | Contents                                                  |
 |--------------------------|-----------------------------------------------------------|
 | daxel/tech/sg13g2.toml   | layers and layout-rule values, under the kit's rule names |
-| daxel/layout             | generator (klayout.db) and route planner                  |
+| daxel/layout             | generator (klayout.db), route planner and level router    |
 | daxel/cells              | one recipe for each cell                                  |
 | daxel/views              | LEF writer, Verilog to SPICE netlist converter            |
 | daxel/sizing.py          | schematic sizing sweep (doc/sizing.rst)                   |

@@ -395,9 +395,9 @@ and the figures quoted below come from run `signoff run signoff/daxel.toml` of t
    |     |                          |          | ci_n and co_n beside each total.    |                                     |
    +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
    | 22  | Sizing the carry for     | medium   | The carry sizing is bounded by the  | rca8_energy and rca8_delay benches; |
-   |     | ripple runs into the     |          | energy row at every library corner, | the CI inverter sweep against the   |
-   |     | energy row               |          | and the CI inverter is sized with   | energy row is not run yet           |
-   |     |                          |          | the carry path.                     |                                     |
+   |     | ripple runs into the     |          | energy row at every library corner, | benches/carry_study.py, table 20 of |
+   |     | energy row               |          | and the CI inverter is sized with   | doc/sizing.rst (wider CI and CO     |
+   |     |                          |          | the carry path.                     | inverters reach 1.000)              |
    +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
    | 23  | Two-finger input         | medium   | Each input inverter is one stripe,  | SITES check of the generator        |
    |     | inverters do not fit 25  |          | and a recipe's width is checked     | (tests/test_generator.py); flip     |

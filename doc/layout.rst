@@ -27,10 +27,9 @@ short. The vertical positions are given in table 1. They follow from the rules n
    | VSS and VDD rails (Metal1)    | 0 and 3.78,     | sg13g2_stdcell                              |
    |                               | 0.44 wide       |                                             |
    +-------------------------------+-----------------+---------------------------------------------+
-   | nMOS Activ top                | 1.25            | two channel tracks; NW.d allows up to 1.44  |
+   | nMOS Activ top                | 1.25            | two channel tracks (NW.d allows 1.44)       |
    +-------------------------------+-----------------+---------------------------------------------+
-   | pMOS Activ bottom             | 2.25            | two channel tracks; NW.c allows down to     |
-   |                               |                 | 2.06                                        |
+   | pMOS Activ bottom             | 2.25            | two channel tracks (NW.c allows 2.06)       |
    +-------------------------------+-----------------+---------------------------------------------+
    | Contact strips                | 1.10 and 2.40   | Cnt.c from the channel edge of each row     |
    +-------------------------------+-----------------+---------------------------------------------+
@@ -38,10 +37,10 @@ short. The vertical positions are given in table 1. They follow from the rules n
    |                               | 1.91, 2.79,     | rails and between levels, M1.b to the       |
    |                               | 3.18            | strips, Cnt.e for a pad on each level       |
    +-------------------------------+-----------------+---------------------------------------------+
-   | Source at a rail, nMOS        | Activ from 0.36,| pSD.d from the substrate tap's pSD          |
+   | Source at a rail, nMOS        | Activ from 0.36 | pSD.d from the substrate tap's pSD          |
    |                               | contact at 0.43 |                                             |
    +-------------------------------+-----------------+---------------------------------------------+
-   | Source at a rail, pMOS        | Activ to 3.42,  | pSD.c and pSD.d1 from the well tap          |
+   | Source at a rail, pMOS        | Activ to 3.42   | pSD.c and pSD.d1 from the well tap          |
    |                               | contact at 3.19 |                                             |
    +-------------------------------+-----------------+---------------------------------------------+
 
@@ -75,7 +74,7 @@ draws SEARCH orders and flips of the groups from ORDER_SEED, routes each with fo
 order and seed with the least routed length. `make route` runs it and writes the routing section of the
 recipe, and a test routes the committed order again and compares. The core nodes cross every other net of
 the cell, so the recipes make Metal2 cheaper for them (METAL2_WEIGHT). A Via1 on a contact strip sits 50 nm
-toward the nMOS row, where its landing keeps M1.b to C1 and P1.
+below the strip's centre, where its landing keeps M1.b to C1 and P1.
 
 The own check of the generator fails a recipe whose nets touch on a conducting layer, and the kit's DRC deck
 is the judge of every spacing (`signoff run signoff/daxel.toml`, check drc).

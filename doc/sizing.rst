@@ -884,7 +884,47 @@ The input inverters are the one strong lever. As wide single stripes they take d
 419 ps, which is still above the 360 ps that would leave 40 ps for mismatch. Wider carry legs make the
 flip slower (515 ps), as finding 20 of doc/design_review.rst predicts, and wider holders do too. The
 committed widths were kept. Wider input inverters would load A, B and CI and the nets a_n and b_n,
-and at 0.94 to 0.97 the energy row has too little margin to pay for them without a new energy run,
-which was not made. The CI and CO inverters were not swept against the energy row either. Both stay
-open with the flip row.
+and at 0.94 to 0.97 the energy row has little margin to pay for them. The flip row stays open.
+
+7.2 Carry inverters against the energy row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI inverter (ci_n) and the CO inverter (CO) of daxel_fa_1 are on the carry path but do not load
+the core. benches/carry_study.py scales their widths in copies of the sign-off run folders of
+rca8_energy and rca8_delay, runs ngspice on each, and reads it with the benches' own evaluation.
+Only the seven daxel_fa_1 bits change, and bit 7 (daxel_fa_2) is kept. The case base, with no
+edit, gives the sign-off figures of every corner to the last digit. Table 20 gives the energy and
+ripple ratios of rca8_fa against kit_rca8_abc.
+
+.. table:: Table 20. Carry inverters of daxel_fa_1 against the energy and ripple rows
+
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | Case         | Ratio  | typ_1p20V_25C   | slow_1p08V_125C | slow_1p08V_m40C | fast_1p32V_m40C |
+   +==============+========+=================+=================+=================+=================+
+   | base         | energy | 0.954           | 0.962           | 0.969           | 0.942           |
+   |              +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.546           | 1.666           | 1.791           | 1.460           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | ci_1.5       | energy | 0.976           | 0.984           | 0.990           | 0.965           |
+   | (0.75/1.05)  +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.499           | 1.598           | 1.718           | 1.425           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | co_1.5       | energy | 0.963           | 0.970           | 0.979           | 0.950           |
+   | (0.45/0.45)  +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.501           | 1.608           | 1.747           | 1.391           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | ci_co_1.5    | energy | 0.983           | 0.991           | 1.000           | 0.971           |
+   |              +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.421           | 1.527           | 1.659           | 1.318           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+
+The command was::
+
+   python3 benches/carry_study.py --jobs 6 "base=" "ci_1.5=ci*1.5" "co_1.5=co*1.5" "ci_co_1.5=ci*1.5,co*1.5"
+
+which writes under build/carry_study. The wider CO inverter buys 2.5 to 4.7% of ripple for about 1%
+of energy, and the wider CI inverter 2.4 to 4.1% for about 2.3%. Both together take the energy ratio to
+1.000 at slow_1p08V_m40C, the whole margin of the energy row, for a ripple that is still 1.32 to 1.66
+times the kit's. The committed carry inverters were kept, so the energy row keeps a margin of 3.1 to
+5.8%. The ripple row, a stretch row, stays open, as finding 22 of doc/design_review.rst foresees.
 

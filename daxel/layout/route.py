@@ -23,7 +23,7 @@ POLY = 10.0             # per um of poly between two pads of one gate
 PAD = 10.0
 VIA = 12.0
 HISTORY = 4.0
-STRIP_VIA_SHIFT = 0.05  # a via on a contact strip moves this far toward the n row
+STRIP_VIA_SHIFT = 0.05  # a via on a contact strip sits this far below the strip centre
 
 
 class RouteError(RuntimeError):
@@ -450,11 +450,9 @@ def items(grid, trees):
                                      f'("{name(column)}", {y(b)})])')
         for node in sorted(n for n in tree if n[0] == "v"):
             _, column, level = node
-            # landings lie across their track; on a strip the via sits on its rail side, clear of
-            # the tracks in the channel and over the rows
-            if level == grid.n_level:
-                height = f"{grid.heights[level] - STRIP_VIA_SHIFT:.2f}"
-            elif level == grid.p_level:
+            # landings lie across their track; on a strip the via sits below its centre, where the
+            # landing clears C1 over an nMOS strip and P1 over a pMOS strip
+            if level in (grid.n_level, grid.p_level):
                 height = f"{grid.heights[level] - STRIP_VIA_SHIFT:.2f}"
             else:
                 height = y(level)

@@ -39,7 +39,7 @@ a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | daxel/sizing.py          | schematic sizing sweep (doc/sizing.rst)                   |
 | daxel/report.py          | summary of the sign-off report and the open items         |
 | cells                    | hand-written schematics                                   |
-| benches                  | swing, flip, rca8_energy and rca8_delay testbenches, run by sign-off, and the flip study |
+| benches                  | swing, flip, rca8_energy and rca8_delay testbenches, run by sign-off, and the flip and carry studies |
 | blocks/adders            | RTL and Yosys script of the kit reference adder           |
 | lef/daxel.lef            | LEF abstracts, generated from the layout                  |
 | signoff                  | sign-off configuration, locked limits, pending list       |

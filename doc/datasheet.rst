@@ -120,9 +120,9 @@ layouts). The first layouts gave 1.149 to 1.188 and 1.75 to 2.21. Table 3 gives 
    | fast_1p32V_m40C | 274.3             | 0.942        | 846.2             | 1.460        |
    +-----------------+-------------------+--------------+-------------------+--------------+
 
-The energy row (at most 1.0) is now met. The aim of 0.9 or less that plan step 2 set for the compact layouts is
-not, and the ripple stays above the 1.2 to 1.4 that section 4.4 of the plan expects before the
-alternating-carry cell. The open items of the cells are listed in table 4. Liberty, Verilog and the routed
+The energy row (at most 1.0) is now met, but not the aim of 0.9 or less set for the compact layouts, and the
+ripple stays above the 1.2 to 1.4 that the Daxel architecture (section 4.4) expects before the alternating-carry
+cell. The open items of the cells are listed in table 4. Liberty, Verilog and the routed
 block follow in later steps.
 
 .. table:: Table 4. Open items
@@ -130,8 +130,8 @@ block follow in later steps.
    +----------------------------------+------------------------------------------------------------------+
    | Item                             | State                                                            |
    +==================================+==================================================================+
-   | flip row                         | missed by daxel_fa_1 (413 to 532 ps) and by the three cells in   |
-   |                                  | their first layouts, against 400 ps                              |
+   | flip row                         | missed by daxel_fa_1 (413 to 532 ps) and, at slow_1p08V_m40C at  |
+   |                                  | least, by the three cells in their first layouts, against 400 ps |
    +----------------------------------+------------------------------------------------------------------+
    | daxel_fa_1 area goal             | missed, 27 sites against 25 (45.4 um2)                           |
    +----------------------------------+------------------------------------------------------------------+

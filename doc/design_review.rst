@@ -377,7 +377,7 @@ signoff/pending as review:energy_split, and nothing has been simulated for it ye
 
 The first five layouts passed the drawn checks but carried about twice the wiring of comparable kit
 cells, so the plan gained wiring goals and the compact layout style. A review of that change found the
-faults in table 6. daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style (doc/layout.rst),
+faults in table 6 (Daxel design review, section 4). daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style (doc/layout.rst),
 and the figures quoted below come from run `signoff run signoff/daxel.toml` of that change.
 
 .. table:: Table 6. Findings of the review of the wiring change

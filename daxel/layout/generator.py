@@ -102,6 +102,7 @@ class CellBuilder:
             if rail not in self.ports:
                 raise RecipeError(f"{self.name}: port {rail} is missing")
         self.shapes = {}    # (layer name, net) -> db.Region
+        self.turns = {}     # (gate name, pad height) -> "v" or "h"
         self.texts = []     # (layer name, text, x, y)
 
         r = self.rules
@@ -404,7 +405,6 @@ class CellBuilder:
         if isinstance(pads, (int, float)):
             pads = (pads,)
         # a pad is a height, or (height, "h") for end caps to the sides
-        self.turns = getattr(self, "turns", {})
         values = []
         for pad in pads:
             height, turn = (pad, "v") if isinstance(pad, (int, float)) else pad
@@ -432,7 +432,7 @@ class CellBuilder:
         for low, high in plates:
             self.add("GatPoly", net, (x - half, low - half, x + half, high + half))
         for y in pads:
-            turn = getattr(self, "turns", {}).get((name, y), orientation)
+            turn = self.turns.get((name, y), orientation)
             cap = cont // 2 + r["M1.c1"]
             side = cont // 2
             if turn == "h":
@@ -578,7 +578,8 @@ class CellBuilder:
                             continue
                     for vertical in (box.height() >= box.width(), box.height() < box.width()):
                         span = box.width() if vertical else box.height()
-                        extra = -(-(least - box.area()) // span // 10) * 10 + 10
+                        filled = box.area() if self.rows is not None else polygon.area()
+                        extra = -(-(least - filled) // span // 10) * 10 + 10
                         candidates = ([db.Box(box.left, box.top, box.right, box.top + extra),
                                        db.Box(box.left, box.bottom - extra, box.right, box.bottom)] if vertical else
                                       [db.Box(box.right, box.bottom, box.right + extra, box.top),

@@ -2,7 +2,6 @@
 # plan.py : channel route planner for cell recipes
 # ------------------------------------------------------------------------------
 import argparse
-import heapq
 import importlib
 import itertools
 import random
@@ -13,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from daxel.layout.generator import RAILS, CellBuilder, D, RecipeError
+from daxel.layout.route import RouteError, connect
 
 # ------------------------------------------------------------------------------
 # Grid and costs
@@ -191,46 +191,12 @@ def route(grid, terminals, rng, iterations, growth):
         for net in order:
             for node in trees.get(net, ()):
                 usage[node].discard(net)
-            tree = set()
             pending = [list(choices) for choices in terminals[net]]
             rng.shuffle(pending)
-            first = pending.pop(0)
-            tree.add(min(first, key=lambda node: cost(node, net, present)))
-            while pending:
-                pending = [choices for choices in pending if not tree.intersection(choices)]
-                if not pending:
-                    break
-                targets = {}
-                for index, choices in enumerate(pending):
-                    for node in choices:
-                        targets[node] = index
-                distance = {node: 0.0 for node in tree}
-                previous = {}
-                queue = [(0.0, node) for node in tree]
-                heapq.heapify(queue)
-                found = None
-                while queue:
-                    length, node = heapq.heappop(queue)
-                    if length > distance[node]:
-                        continue
-                    if node in targets and node not in tree:
-                        found = node
-                        break
-                    for to, weight in grid.moves(node, net):
-                        if not grid.allowed(to, net):
-                            continue
-                        total = length + weight + cost(to, net, present)
-                        if total < distance.get(to, 1e30):
-                            distance[to] = total
-                            previous[to] = node
-                            heapq.heappush(queue, (total, to))
-                if found is None:
-                    raise PlanError(f"{net}: a terminal cannot be reached at all")
-                pending.pop(targets[found])
-                node = found
-                while node not in tree:
-                    tree.add(node)
-                    node = previous[node]
+            try:
+                tree = connect(grid, net, pending, lambda node: cost(node, net, present))
+            except RouteError as error:
+                raise PlanError(str(error)) from None
             trees[net] = tree
             for node in tree:
                 usage.setdefault(node, set()).add(net)

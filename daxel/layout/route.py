@@ -275,47 +275,8 @@ def route(grid, rng, iterations=60, growth=1.3):
             for node, owner in grid.owned.items():
                 if owner == net:
                     usage.setdefault(node, set()).add(net)
-            tree = set()
-            pending = [list(choices) for choices in grid.terminals[net]]
-            pending.sort(key=lambda choices: grid.columns[choices[0][1]][1])
-            first = pending.pop(0)
-            tree.add(min(first, key=lambda node: cost(node, net, present)))
-            while pending:
-                pending = [choices for choices in pending if not tree.intersection(choices)]
-                if not pending:
-                    break
-                targets = {}
-                for index, choices in enumerate(pending):
-                    for node in choices:
-                        targets[node] = index
-                distance = {node: 0.0 for node in tree}
-                previous = {}
-                queue = [(0.0, node) for node in tree]
-                heapq.heapify(queue)
-                found = None
-                while queue:
-                    length, node = heapq.heappop(queue)
-                    if length > distance[node]:
-                        continue
-                    if node in targets and node not in tree:
-                        found = node
-                        break
-                    for to, weight in grid.moves(node, net):
-                        if not grid.allowed(to, net):
-                            continue
-                        total = length + weight + cost(to, net, present)
-                        if total < distance.get(to, 1e30):
-                            distance[to] = total
-                            previous[to] = node
-                            heapq.heappush(queue, (total, to))
-                if found is None:
-                    raise RouteError(f"{net}: a terminal cannot be reached at all")
-                pending.pop(targets[found])
-                node = found
-                while node not in tree:
-                    tree.add(node)
-                    node = previous[node]
-            trees[net] = tree
+            pending = sorted(grid.terminals[net], key=lambda choices: grid.columns[choices[0][1]][1])
+            trees[net] = tree = connect(grid, net, pending, lambda node: cost(node, net, present))
             for node in tree:
                 for resource in grid.blocks(node):
                     usage.setdefault(resource, set()).add(net)
@@ -340,8 +301,10 @@ def route(grid, rng, iterations=60, growth=1.3):
         for node, owner in grid.owned.items():
             if owner == net:
                 usage.setdefault(node, set()).add(net)
+        pending = list(grid.terminals[net])
+        rng.shuffle(pending)
         try:
-            tree = connect(grid, net, lambda node: cost(node, net, 1e6) if True else 0, rng)
+            tree = connect(grid, net, pending, lambda node: cost(node, net, 1e6))
         except RouteError:
             tree = saved
         trees[net] = tree
@@ -353,12 +316,10 @@ def route(grid, rng, iterations=60, growth=1.3):
     return None
 
 
-def connect(grid, net, cost, rng):
-    tree = set()
-    pending = [list(choices) for choices in grid.terminals[net]]
-    rng.shuffle(pending)
-    first = pending.pop(0)
-    tree.add(min(first, key=cost))
+def connect(grid, net, pending, cost):
+    """Tree of one net over its terminals, taken in the given order, each a list of alternative nodes."""
+    pending = [list(choices) for choices in pending]
+    tree = {min(pending.pop(0), key=cost)}
     while pending:
         pending = [choices for choices in pending if not tree.intersection(choices)]
         if not pending:

@@ -9,24 +9,19 @@ SOURCES := $(wildcard daxel/layout/*.py daxel/cells/*.py daxel/tech/*)
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all plan route gds lef lef-update kit kit-update extract kitref signoff report check test clean
+.PHONY: all plan gds lef lef-update kit kit-update extract kitref signoff report check test clean
 
 all: gds lef kit extract signoff report
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
-# rewrite the wiring of each recipe from its columns; run after a change of columns or widths.
-# The compact recipes are routed by level and their group order searched (SEARCH orders from
-# ORDER_SEED, four route seeds each); the others keep the channel planner of the first layouts.
+# rewrite the wiring of the first-style recipes from their columns; run after a change of columns
+# or widths. daxel_xorxnor2_1 and daxel_fa_1 are wired by hand in their recipes.
 PLANNED := daxel_fa_2 daxel_ha_1 daxel_maj3_1
-ROUTED  := daxel_xorxnor2_1 daxel_fa_1
 
 plan:
 	for cell in $(PLANNED); do $(PYTHON) -m daxel.layout.plan $$cell --apply || exit 1; done
-
-route:
-	for cell in $(ROUTED); do $(PYTHON) -m daxel.layout.route $$cell --jobs 8 --apply || exit 1; done
 
 gds: build/gds/daxel.gds
 

@@ -166,6 +166,11 @@ vlaunch launch 0 pwl(0 0 {rise_at-ramp/2} 0 {rise_at+ramp/2} {vdd} {fall_at-ramp
 .meas tran mux_co_fallen    find v(mux_co)       at={stop_at-ramp}
 .meas tran mux_s7_fallen    find v(mux_s7)       at={stop_at-ramp}
 
+* A 1 TOhm shunt from every node to ground gives the operating point a path where
+* gmin and source stepping found none (slow_1p08V_m40C with the hand-wired
+* daxel_xorxnor2_1); it draws 1 pA per volt, far below any device current here.
+.option rshunt=1e12
+
 * The maximum step is set because ngspice would otherwise take the print step.
 * At 20 ps every ripple at slow_1p08V_m40C is within 3.5 ps of that of a 2 ps
 * step, in a sixth of the run time.

@@ -18,9 +18,9 @@ The cells built so far are listed in table 1. The areas are those of `signoff ru
    +------------------+---------------------------------+-----------------------+-------------+------------+
    | Cell             | Function                        | Ports                 | Transistors | Area (um2) |
    +==================+=================================+=======================+=============+============+
-   | daxel_xorxnor2_1 | X = A ^ B, XN = !(A ^ B)        | A B X XN VDD VSS      | 18          | 32.659     |
+   | daxel_xorxnor2_1 | X = A ^ B, XN = !(A ^ B)        | A B X XN VDD VSS      | 18          | 29.030     |
    +------------------+---------------------------------+-----------------------+-------------+------------+
-   | daxel_fa_1       | S = A ^ B ^ CI,                 | A B CI CO S VDD VSS   | 28          | 48.989     |
+   | daxel_fa_1       | S = A ^ B ^ CI,                 | A B CI CO S VDD VSS   | 28          | 43.546     |
    |                  | CO = AB + CI (A ^ B)            |                       |             |            |
    +------------------+---------------------------------+-----------------------+-------------+------------+
    | daxel_fa_2       | as daxel_fa_1, twice the output | A B CI CO S VDD VSS   | 28          | 52.618     |
@@ -32,8 +32,9 @@ The cells built so far are listed in table 1. The areas are those of `signoff ru
    +------------------+---------------------------------+-----------------------+-------------+------------+
 
 The device widths, and the schematic sweep that chose them, are given in doc/sizing.rst.
-daxel_xorxnor2_1 and daxel_fa_1 are drawn in the compact layout style of doc/layout.rst, with narrower input
-inverters and pMOS core legs (doc/sizing.rst section 7), and the other three cells keep their first layouts.
+daxel_xorxnor2_1 and daxel_fa_1 are drawn in the compact layout style of doc/layout.rst and wired by hand, with
+narrower input inverters and pMOS core legs (doc/sizing.rst section 7), and the other three cells keep their first
+layouts.
 
 -----------
 2. Circuits
@@ -64,23 +65,28 @@ core_xnor, core_xor, co_n or s_n.
 -------------------------
 
 The figures below come from the swing and flip benches on the extracted layouts, in run
-`signoff run signoff/daxel.toml` of the compact layouts (eight cores, 2026-12-20). The swing is the worst
+`signoff run signoff/daxel.toml` of the hand-wired compact layouts (eight cores, 2026-12-21). The swing is the worst
 difference between a node's high and low levels, read 2 ns after each input change over every input state
 entered from every other, in percent of VDD. The flip is the time from an input edge until core_xor and
 core_xnor, and s_n where a holder carries it, settle within 10% of VDD of their rails. The flip bench walks the
 same states as the swing bench, each held for 1 ns, and a node that is still outside its band at the end of a
-state counts as a miss. The worst of 30 mismatch samples is given in table 2, with the first layouts beside it.
+state counts as a miss. The worst of 30 mismatch samples is given in table 2, with the routed compact layouts (run `signoff run
+signoff/daxel.toml` on commit 5668821) and the first layouts beside it.
 
 .. table:: Table 2. Worst flip (ps) over 30 samples, limit 400 ps
 
    +------------------+---------+-----------------+---------------+---------------+
    | Cell             | Layout  | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
    +==================+=========+=================+===============+===============+
-   | daxel_xorxnor2_1 | compact | 346.4           | 262.2         | 311.6         |
+   | daxel_xorxnor2_1 | hand    | 311.9           | 255.2         | 286.5         |
+   |                  +---------+-----------------+---------------+---------------+
+   |                  | routed  | 346.4           | 262.2         | 311.6         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | first   | 415.0           | 341.8         | 370.5         |
    +------------------+---------+-----------------+---------------+---------------+
-   | daxel_fa_1       | compact | 532.1           | 413.3         | 463.0         |
+   | daxel_fa_1       | hand    | 501.0           | 400.2         | 450.4         |
+   |                  +---------+-----------------+---------------+---------------+
+   |                  | routed  | 532.1           | 413.3         | 463.0         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | first   | 580.5           | 468.0         | 505.2         |
    +------------------+---------+-----------------+---------------+---------------+
@@ -92,32 +98,34 @@ state counts as a miss. The worst of 30 mismatch samples is given in table 2, wi
    +------------------+---------+-----------------+---------------+---------------+
 
 Every cell keeps a swing of at least 99.999% on its core nodes and 100% on its outputs at all six corners.
-daxel_xorxnor2_1 now holds the flip limit at all three corners. daxel_fa_1 is 42 to 55 ps faster than in its
-first layout but still misses at all three, and the flip row stands open in signoff/pending. Without its wiring
-capacitors the extracted daxel_fa_1 settles in 265 ps at slow_1p08V_m40C (doc/sizing.rst section 7), so the
-miss is still the wiring, 15.0 fF in the compact layout against the goal of 10.0 fF.
+daxel_xorxnor2_1 holds the flip limit at all three corners. daxel_fa_1 is 55 to 80 ps faster than in its first
+layout but still misses at all three, and the flip row stands open in signoff/pending. Without its wiring
+capacitors the extracted daxel_fa_1 settles in 254 ps at slow_1p08V_m40C, and without those of core_xor and
+core_xnor alone in 290 ps (doc/sizing.rst section 7.3), so the miss is still the wiring, 12.75 fF against the
+goal of 10.0 fF.
 
 ---------
 4. Status
 ---------
 
-The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.942 to 0.969 times that
-of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.46 to 1.79 times, at the four library
-corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` of the compact
-layouts). The first layouts gave 1.149 to 1.188 and 1.75 to 2.21. Table 3 gives the figures at each corner.
+The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.915 to 0.941 times that
+of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.47 to 1.71 times, at the four library
+corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` of the hand-wired
+layouts). The routed compact layouts gave 0.942 to 0.969 and 1.46 to 1.79, the first layouts 1.149 to 1.188 and
+1.75 to 2.21. Table 3 gives the figures at each corner.
 
 .. table:: Table 3. rca8_fa against kit_rca8_abc
 
    +-----------------+-------------------+--------------+-------------------+--------------+
    | Corner          | Energy (fJ)       | Energy ratio | Ripple (ps)       | Ripple ratio |
    +=================+===================+==============+===================+==============+
-   | typ_1p20V_25C   | 224.0             | 0.954        | 1349.0            | 1.546        |
+   | typ_1p20V_25C   | 217.5             | 0.926        | 1349.3            | 1.546        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | slow_1p08V_125C | 180.4             | 0.962        | 2283.2            | 1.666        |
+   | slow_1p08V_125C | 174.9             | 0.933        | 2251.7            | 1.643        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | slow_1p08V_m40C | 176.8             | 0.969        | 2465.6            | 1.791        |
+   | slow_1p08V_m40C | 171.6             | 0.941        | 2367.4            | 1.707        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | fast_1p32V_m40C | 274.3             | 0.942        | 846.2             | 1.460        |
+   | fast_1p32V_m40C | 266.7             | 0.915        | 849.8             | 1.466        |
    +-----------------+-------------------+--------------+-------------------+--------------+
 
 The energy row (at most 1.0) is now met, but not the aim of 0.9 or less set for the compact layouts, and the
@@ -130,15 +138,13 @@ block follow in later steps.
    +----------------------------------+------------------------------------------------------------------+
    | Item                             | State                                                            |
    +==================================+==================================================================+
-   | flip row                         | missed by daxel_fa_1 (413 to 532 ps) and, at slow_1p08V_m40C at  |
+   | flip row                         | missed by daxel_fa_1 (400 to 501 ps) and, at slow_1p08V_m40C at  |
    |                                  | least, by the three cells in their first layouts, against 400 ps |
    +----------------------------------+------------------------------------------------------------------+
-   | daxel_fa_1 area goal             | missed, 27 sites against 25 (45.4 um2)                           |
-   +----------------------------------+------------------------------------------------------------------+
-   | wiring goals                     | missed by all five cells, 8.66 to 19.96 fF against 6.0 to        |
+   | wiring goals                     | missed by all five cells, 7.40 to 19.96 fF against 6.0 to        |
    |                                  | 10.0 fF                                                          |
    +----------------------------------+------------------------------------------------------------------+
-   | ripple row (stretch)             | missed, 1.460 to 1.791 against 1.0                               |
+   | ripple row (stretch)             | missed, 1.466 to 1.707 against 1.0                               |
    +----------------------------------+------------------------------------------------------------------+
    | Liberty, Verilog, routed block   | not built yet                                                    |
    +----------------------------------+------------------------------------------------------------------+

@@ -263,12 +263,12 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
    +------+------------------------------------------------------------------------------------------------------+
 
 The coverage of each finding is given in table 4. Finding 7 is held in full by the checks of table
-2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 misses (49.0 um2, 27 sites, in run
-`signoff run signoff/daxel.toml` of the compact layouts), so the goal stands open in signoff/pending. The flip bench now measures findings 14 and 16
+2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 now meets (43.5 um2, 24 sites, in run
+`signoff run signoff/daxel.toml` of the hand-wired layouts, doc/layout.rst section 4). The flip bench now measures findings 14 and 16
 after extraction, and the row misses its limit, so both stay open. .ci/run covers the budget of
 finding 4 only for the steps that exist. The rca8_energy and rca8_delay benches now measure
 findings 5, 10, 11 and 13 on abutted extracted cells (doc/energy.rst, doc/ripple.rst). The energy
-row missed on the first layouts (1.149 to 1.188) and is met on the compact layouts (0.942 to 0.969),
+row missed on the first layouts (1.149 to 1.188) and is met on the compact layouts (0.915 to 0.941 hand-wired),
 with the library held to the lower kit adder as finding 5 asks. Until Liberty exists, the second method of finding 13 is eight times the carry delay
 of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan.
 
@@ -312,7 +312,7 @@ of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan
    | 13  | tests/test_rca8_delay   | The OpenSTA path of the same edge, once    | 3    | daxel:liberty                  |
    |     | .py (eight carries)     | Liberty exists                             |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 14  | flip bench (not met)    | daxel_fa_1 flips in 532 ps against 400 ps  | 2, 5 | daxel:spec:xor_flip,           |
+   | 14  | flip bench (not met)    | daxel_fa_1 flips in 501 ps against 400 ps  | 2, 5 | daxel:spec:xor_flip,           |
    |     |                         | in its compact layout; study_fa10 in the   |      | release:cell:study_fa10        |
    |     |                         | study                                      |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
@@ -378,7 +378,7 @@ signoff/pending as review:energy_split, and nothing has been simulated for it ye
 The first five layouts passed the drawn checks but carried about twice the wiring of comparable kit
 cells, so the plan gained wiring goals and the compact layout style. A review of that change found the
 faults in table 6 (Daxel design review, section 4). daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style (doc/layout.rst),
-and the figures quoted below come from run `signoff run signoff/daxel.toml` of that change.
+wired by hand on rows at the well rules, and the figures quoted below come from run `signoff run signoff/daxel.toml` of those layouts.
 
 .. table:: Table 6. Findings of the review of the wiring change
 
@@ -395,7 +395,7 @@ and the figures quoted below come from run `signoff run signoff/daxel.toml` of t
    |     |                          |          | ci_n and co_n beside each total.    |                                     |
    +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
    | 22  | Sizing the carry for     | medium   | The carry sizing is bounded by the  | rca8_energy and rca8_delay benches; |
-   |     | ripple runs into the     |          | energy row at every library corner, | benches/carry_study.py, table 20 of |
+   |     | ripple runs into the     |          | energy row at every library corner, | benches/carry_study.py, table 21 of |
    |     | energy row               |          | and the CI inverter is sized with   | doc/sizing.rst (wider CI and CO     |
    |     |                          |          | the carry path.                     | inverters reach 1.000)              |
    +-----+--------------------------+----------+-------------------------------------+-------------------------------------+

@@ -16,8 +16,9 @@ until they are redrawn.
 ---------------
 
 The cells follow the row of sg13g2_stdcell, so they abut the kit's cells in any order and flip. In the
-compact style the devices sit against the channel, as in the kit's cells, which keeps the poly of every gate
-short. The vertical positions are given in table 1. They follow from the rules named beside them.
+compact style the devices sit against the channel, as in the kit's cells, and the rows come as close as the
+well rules allow, so the poly of every gate crosses only 0.62 um of field. The vertical positions are given
+in table 1, with the rules that set them.
 
 .. table:: Table 1. Vertical positions of the compact style (um)
 
@@ -27,15 +28,20 @@ short. The vertical positions are given in table 1. They follow from the rules n
    | VSS and VDD rails (Metal1)    | 0 and 3.78,     | sg13g2_stdcell                              |
    |                               | 0.44 wide       |                                             |
    +-------------------------------+-----------------+---------------------------------------------+
-   | nMOS Activ top                | 1.25            | two channel tracks (NW.d allows 1.44)       |
+   | nMOS Activ top                | 1.44            | NW.d                                        |
    +-------------------------------+-----------------+---------------------------------------------+
-   | pMOS Activ bottom             | 2.25            | two channel tracks (NW.c allows 2.06)       |
+   | pMOS Activ bottom             | 2.06            | NW.c                                        |
    +-------------------------------+-----------------+---------------------------------------------+
-   | Contact strips                | 1.10 and 2.40   | Cnt.c from the channel edge of each row     |
+   | Contact strips (N, P)         | 1.29 and 2.21   | Cnt.c from the channel edge of each row     |
    +-------------------------------+-----------------+---------------------------------------------+
-   | Levels B1, C1, C2, P1, P2     | 0.53, 1.49,     | M1.e (0.22 between runs over 1 um) to the   |
-   |                               | 1.91, 2.79,     | rails and between levels, M1.b to the       |
-   |                               | 3.18            | strips, Cnt.e for a pad on each level       |
+   | Channel track and pads (C)    | 1.75            | M1.b to both strips, Cnt.e to both rows     |
+   +-------------------------------+-----------------+---------------------------------------------+
+   | Tracks over the rows (B2, P1) | 0.90 and 2.80   | M1.b to the strips and to the Metal1 of a   |
+   |                               |                 | source contacted at its rail                |
+   +-------------------------------+-----------------+---------------------------------------------+
+   | Pads outside the rows (B1, P2)| 0.53 and 3.18   | Cnt.e to the rows, M1.b to the rails        |
+   +-------------------------------+-----------------+---------------------------------------------+
+   | Metal2 track of core_xnor     | 2.75            | Mn.b to a Via1 landing on the pMOS strip    |
    +-------------------------------+-----------------+---------------------------------------------+
    | Source at a rail, nMOS        | Activ from 0.36 | pSD.d from the substrate tap's pSD          |
    |                               | contact at 0.43 |                                             |
@@ -44,44 +50,43 @@ short. The vertical positions are given in table 1. They follow from the rules n
    |                               | contact at 3.19 |                                             |
    +-------------------------------+-----------------+---------------------------------------------+
 
-A gate sits 0.38 um from its contact columns (PITCH and RAIL_PITCH in daxel/cells/compact.py). That is the
-contacted minimum of 0.255 um plus room for a Metal1 strip and a vertical Metal1 of another net on the gate
-column, 0.22 um apart, and for a pad beside a source that reaches its rail. The diffusion contacts of signal
-nets sit at the channel edge of each row. A source on VSS or VDD instead reaches toward its rail and is
-contacted there, so Metal1 can cross its column on the strip level and on C1, C2 and P1.
+B2 and P1 pass over the rail columns, where B1 and P2 meet the Metal1 of the rail contacts. A pad on B2 or
+P1 needs a device of at most 0.32 um (nMOS) or 0.52 um (pMOS) beneath it, so there the pass gates, the
+holders and the output inverters take their pads.
+
+The gates sit 0.38 um from their contact columns (PITCH in daxel/cells/compact.py), which leaves 0.22 um
+between a contact strip and a Metal1 of another net on the gate column, and 0.195 um to a Via1 landing. The
+recipes move single gates from that default. The gates of a_n and b_n in the core, whose pads lie outside
+the rows, sit at the contacted minimum of 0.255 um. A gate beside a rail column sits 0.29 um from it where
+its pad is in the channel (Gat.d from its end cap to the source that reaches the rail) and 0.37 um where
+its pad lies outside the rows (Cnt.e). No gate sits more than 0.445 um from a diffusion column it shares,
+or its Activ (Act.c past the gate) would not reach the column's strip.
 
 -----------------
 2. Compact wiring
 -----------------
 
-The wiring is found by the level router, daxel/layout/route.py, on a grid of the recipe's columns and
-levels. Metal1 runs along the levels and vertically in any column, over a gate too. A gate is contacted on a
-poly pad at a level that keeps Cnt.e to all Activ, and its poly joins every pad of that gate. Metal2 runs in
-both directions and meets Metal1 through a Via1. The router negotiates overlaps between nets in the manner
-of PathFinder and then reroutes each net left in conflict with all others fixed. Its spacing model is as
-follows.
+The wiring of both compact cells is written by hand in their recipes, on the levels of table 1. core_xor
+runs in Metal1 on the channel track and core_xnor in Metal2 on its track at 2.75 um, from which it drops to
+each contact and pad. The two core nodes therefore cross wherever they must without a jog, and core_xor
+needs no Via1 except where it passes the inverters between the two groups of daxel_fa_1, on P1. A net that
+joins its two rows in a column where core_xor passes (a_n, b_n, s_n, co_n) does so through a Metal2 strap
+between two Via1 on its strips. Outside the core, a_n runs on B2 and b_n on P1. Each gate takes one pad,
+and a split gate one pad on each side. In daxel_fa_1 the holders and both carry pass gates are split, so
+that ci_n, co_n and a_n each fill a column and the carry stage shares its diffusion with the CI inverter
+and with the core.
 
-* Two nets never share a Metal1 or Metal2 grid point.
-* A Via1 landing blocks Metal1 of other nets on columns less than 0.42 um away, and on levels less than
-  0.365 um away.
-* A pad blocks Metal1 on the levels above and below it (end caps across the contact) or on the columns
-  beside it (end caps along the level), whichever way its caps lie.
-* Metal2 of two nets is kept 0.42 um apart in both directions.
-* Split gates take their pads on C1 (nMOS) or C2 (pMOS) only where Gat.b clears the other gate's end cap.
+The generator's own check fails a recipe whose nets touch on a conducting layer, and the kit's DRC deck is
+the judge of every spacing (`signoff run signoff/daxel.toml`, check drc).
 
-The group order is found by a search. A recipe lists its groups of shared diffusion (GROUPS). The search
-draws SEARCH orders and flips of the groups from ORDER_SEED, routes each with four seeds, and keeps the
-order and seed with the least routed length. `make route` runs it and writes the routing section of the
-recipe, and a test routes the committed order again and compares. The core nodes cross every other net of
-the cell, so the recipes make Metal2 cheaper for them (METAL2_WEIGHT). A Via1 on a contact strip sits 50 nm
-below the strip's centre, where its landing keeps M1.b to C1 and P1.
+The level router, daxel/layout/route.py, wired the first compact layouts on rows with two channel tracks.
+It searches the order of a recipe's groups (GROUPS, ORDER_SEED) and routes each order by negotiation. On
+the rows of table 1 it left overlaps in every order tried, and its spacing model knows nothing of B2 and
+P1, so it is kept for trials of new recipes and no longer writes a committed layout.
 
-The own check of the generator fails a recipe whose nets touch on a conducting layer, and the kit's DRC deck
-is the judge of every spacing (`signoff run signoff/daxel.toml`, check drc).
-
-The router does not yet ask for a pin bar. Several pins of the compact cells are a strap or a single pad,
-where the first style gave each pin a Metal1 bar across two Metal2 tracks. tests/test_generator.py lists
-this as an expected failure.
+The pins A and B of daxel_xorxnor2_1 and A of daxel_fa_1 carry a Metal1 bar across two Metal2 tracks,
+as the first style gave every pin. The other pins of the compact cells (X and XN, and B, CI, CO and S of
+daxel_fa_1) are a strap or a single pad, and tests/test_generator.py lists this as an expected failure.
 
 --------------------------
 3. Rows of the first style
@@ -97,27 +102,28 @@ column. Their wiring is written by the channel planner, daxel/layout/plan.py, wi
 4. Cell sizes
 -------------
 
-The sizes of the cells in run `signoff run signoff/daxel.toml` are listed in table 2.
+The sizes of the cells in the sign-off run of the hand-wired layouts are listed in table 2, beside those of
+the routed compact layouts and of the first layouts.
 
 .. table:: Table 2. Cell sizes
 
-   +------------------+-------------+-------+-------------+-------------------+
-   | Cell             | Width (um)  | Sites | Area (um2)  | First layout      |
-   +==================+=============+=======+=============+===================+
-   | daxel_xorxnor2_1 | 8.64        | 18    | 32.659      | 19 sites, 34.474  |
-   +------------------+-------------+-------+-------------+-------------------+
-   | daxel_fa_1       | 12.96       | 27    | 48.989      | 29 sites, 52.618  |
-   +------------------+-------------+-------+-------------+-------------------+
-   | daxel_fa_2       | 13.92       | 29    | 52.618      |                   |
-   +------------------+-------------+-------+-------------+-------------------+
-   | daxel_ha_1       | 11.04       | 23    | 41.731      |                   |
-   +------------------+-------------+-------+-------------+-------------------+
-   | daxel_maj3_1     | 11.52       | 24    | 43.546      |                   |
-   +------------------+-------------+-------+-------------+-------------------+
+   +------------------+-------------+-------+-------------+-------------------+-------------------+
+   | Cell             | Width (um)  | Sites | Area (um2)  | Routed compact    | First layout      |
+   +==================+=============+=======+=============+===================+===================+
+   | daxel_xorxnor2_1 | 7.68        | 16    | 29.030      | 18 sites, 32.659  | 19 sites, 34.474  |
+   +------------------+-------------+-------+-------------+-------------------+-------------------+
+   | daxel_fa_1       | 11.52       | 24    | 43.546      | 27 sites, 48.989  | 29 sites, 52.618  |
+   +------------------+-------------+-------+-------------+-------------------+-------------------+
+   | daxel_fa_2       | 13.92       | 29    | 52.618      |                   |                   |
+   +------------------+-------------+-------+-------------+-------------------+-------------------+
+   | daxel_ha_1       | 11.04       | 23    | 41.731      |                   |                   |
+   +------------------+-------------+-------+-------------+-------------------+-------------------+
+   | daxel_maj3_1     | 11.52       | 24    | 43.546      |                   |                   |
+   +------------------+-------------+-------+-------------+-------------------+-------------------+
 
-daxel_fa_1 still misses its area goal of 45.4 um2 (25 sites). At a gate pitch of 0.34 um the four groups
-would fit 25 sites, but in trial runs of the router at that pitch three to six overlaps were left in each of
-the orders tried (two seeds each), so the compact recipes use 0.38 um.
+daxel_fa_1 meets its area goal of 45.4 um2 (25 sites) with one site to spare. The carry stage shares its
+columns with the CI inverter and the core, so the cell has two groups of diffusion where the routed layout
+had four, and the gates of a_n and b_n sit at the contacted minimum.
 
 ----------------
 5. Wiring by net
@@ -125,9 +131,10 @@ the orders tried (two seeds each), so the compact recipes use 0.38 um.
 
 The goals bound the total wiring of a cell, and the flip row binds its core nodes. Table 3 gives the
 extracted capacitance of each named net beside the total, for the first layouts (run `signoff run
-signoff/daxel.toml --only pex` on commit 9586a47) and for the compact layouts (run `signoff run
-signoff/daxel.toml`). A capacitor between two nets is counted on both, so the nets add up to more than
-the total.
+signoff/daxel.toml --only pex` on commit 9586a47), for the routed compact layouts (run `signoff run
+signoff/daxel.toml` on commit 5668821) and for the hand-wired compact layouts (run `signoff run
+signoff/daxel.toml` of section 4). A capacitor between two nets is counted on both, so the nets add up to
+more than the total.
 
 .. table:: Table 3. Extracted wiring capacitance by net (fF)
 
@@ -136,15 +143,20 @@ the total.
    +==================+========+=======+==========+===========+======+======+======+======+======+
    | daxel_xorxnor2_1 | first  | 12.05 | 4.12     | 4.87      | 2.98 | 2.93 |      |      |      |
    |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | compact| 8.66  | 3.16     | 1.95      | 1.75 | 1.60 |      |      |      |
+   |                  | routed | 8.66  | 3.16     | 1.95      | 1.75 | 1.60 |      |      |      |
+   |                  +--------+-------+----------+-----------+------+------+------+------+------+
+   |                  | hand   | 7.40  | 1.83     | 2.37      | 1.99 | 1.86 |      |      |      |
    +------------------+--------+-------+----------+-----------+------+------+------+------+------+
    | daxel_fa_1       | first  | 20.88 | 5.80     | 4.84      | 5.24 | 3.72 | 1.86 | 3.10 | 3.14 |
    |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | compact| 15.03 | 3.27     | 3.28      | 2.85 | 2.50 | 1.61 | 2.02 | 1.68 |
+   |                  | routed | 15.03 | 3.27     | 3.28      | 2.85 | 2.50 | 1.61 | 2.02 | 1.68 |
+   |                  +--------+-------+----------+-----------+------+------+------+------+------+
+   |                  | hand   | 12.75 | 3.08     | 4.32      | 2.05 | 1.83 | 1.16 | 1.15 | 1.61 |
    +------------------+--------+-------+----------+-----------+------+------+------+------+------+
 
-Both cells miss their wiring goals (6.0 and 10.0 fF), and the rows stand in signoff/pending. The core nodes
-of daxel_fa_1 carry a little over half of their first wiring. They still join terminals up to 6.7 um apart,
-from the core slots at the left of the cell to the holders at its right, and the cell has 18 pads of about
-0.1 fF each. In daxel_fa_1 core_xor, b_n, ci_n, co_n and s_n take Metal2 for part of their runs, and in
-daxel_xorxnor2_1 the two core nodes do.
+Both cells still miss their wiring goals (6.0 and 10.0 fF), and the rows stand in signoff/pending. Every
+net but core_xnor is shorter than in the routed layouts. In daxel_fa_1 core_xnor runs 7.1 um on Metal2
+from the holders at the left to the core at the right and drops to seven terminals, and it lies over
+core_xor and b_n on P1 for about 3.7 um of that run. The cell has 17 pads (the three split gates take two
+each), of about 0.06 fF of poly each by the extraction's area and fringe values for poly, and its 14 gates
+each cross the 0.62 um channel.

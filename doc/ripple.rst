@@ -58,6 +58,11 @@ on the expected sum.
 The maximum time step is 20 ps. At slow_1p08V_m40C every ripple is within 3.5 ps of the value with a 2 ps step,
 at a sixth of the run time.
 
+The deck sets rshunt to 1 TOhm, a resistor from every node to ground. With the hand-wired daxel_xorxnor2_1 the
+operating point at slow_1p08V_m40C failed without it (gmin and source stepping both gave up, ngspice named node
+xfa.c1). At typ_1p20V_25C, where both converge, every crossing time of the deck moved by 0.1 ps or less with the
+shunt (the run folder of that corner, run again with and without the option).
+
 1.3 Figures
 ~~~~~~~~~~~
 
@@ -135,7 +140,7 @@ The ripple of every path is given in table 3, in ps.
    +--------------+-------------+---------------+-----------------+-----------------+-----------------+
 
 The tables of this section were made on the first layouts of daxel_fa_1 and daxel_xorxnor2_1 (commit
-37712b5). The compact layouts give a ripple ratio of 1.460 to 1.791 (doc/datasheet.rst section 4). The worst
+37712b5). The hand-wired compact layouts give a ripple ratio of 1.466 to 1.707 (doc/datasheet.rst section 4). The worst
 ripple of each adder, the ratio and the ngspice run time of each corner are given in table 4.
 kit_rca8_abc is the faster kit adder at every corner, and its slowest path is CI to S7 on the rise.
 

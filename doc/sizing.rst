@@ -810,13 +810,15 @@ allowed for the wiring), or when an ngspice run fails. The five commands made 70
 7. Compact layouts
 ------------------
 
-daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style of doc/layout.rst. Two roles
-changed width for it, as given in table 18. A gate that is contacted below the nMOS row (level B1)
+daxel_xorxnor2_1 and daxel_fa_1 are drawn in the compact style of doc/layout.rst. Two roles
+changed width for it, as given in table 19. A gate that is contacted below the nMOS row (level B1)
 must keep 0.14 um (Cnt.e) between its contact and the Activ, so its nMOS device can be at most
-0.50 um wide, and a gate contacted above the pMOS row (level P2) at most 0.70 um. The router needs
-those pads, because the channel between the rows holds only two tracks.
+0.50 um wide, and a gate contacted above the pMOS row (level P2) at most 0.70 um. Those were the
+limits of the routed layouts, whose rows sat at 1.25 and 2.25 um. In the hand-wired layouts of section
+7.3 the rows sit at 1.44 and 2.06 um, so a gate padded on B1 or P2 could take 0.69/0.90 um, and the
+widths were kept.
 
-.. table:: Table 18. Widths of the compact layouts (um)
+.. table:: Table 19. Widths of the compact layouts (um)
 
    +--------------------+-------------------------------+------+----------------+---------------+
    | Role               | Instances                     | Type | First layouts  | Compact       |
@@ -832,15 +834,15 @@ The other roles keep table 1. The schematic sweep of section 2 still selects 0.6
 input inverters and 0.80 um for the pMOS core legs, so `python3 -m daxel.sizing` now reports that
 the committed pair differs from its candidate and exits with status 1.
 
-7.1 Flip study on the compact layouts
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+7.1 Flip study on the routed compact layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The flip study of section 6 was run again on the extracted compact layouts (`make extract`, then the
-command under table 19). Each case scales the widths of one or more roles in copies of the
+command under table 20). Each case scales the widths of one or more roles in copies of the
 extracted netlists, at slow_1p08V_m40C, with no mismatch. The nominal flip of each case is given in
-table 19. The layouts were not redrawn for any case.
+table 20. The layouts were not redrawn for any case.
 
-.. table:: Table 19. Nominal flip at slow_1p08V_m40C on the compact layouts (ps)
+.. table:: Table 20. Nominal flip at slow_1p08V_m40C on the compact layouts (ps)
 
    +--------------+----------------------------------------+------------------+------------+
    | Case         | Edit                                   | daxel_xorxnor2_1 | daxel_fa_1 |
@@ -893,10 +895,10 @@ The CI inverter (ci_n) and the CO inverter (CO) of daxel_fa_1 are on the carry p
 the core. benches/carry_study.py scales their widths in copies of the sign-off run folders of
 rca8_energy and rca8_delay, runs ngspice on each, and reads it with the benches' own evaluation.
 Only the seven daxel_fa_1 bits change, and bit 7 (daxel_fa_2) is kept. The case base, with no
-edit, gives the sign-off figures of every corner to the last digit. Table 20 gives the energy and
+edit, gives the sign-off figures of every corner to the last digit. Table 21 gives the energy and
 ripple ratios of rca8_fa against kit_rca8_abc.
 
-.. table:: Table 20. Carry inverters of daxel_fa_1 against the energy and ripple rows
+.. table:: Table 21. Carry inverters of daxel_fa_1 against the energy and ripple rows
 
    +--------------+--------+-----------------+-----------------+-----------------+-----------------+
    | Case         | Ratio  | typ_1p20V_25C   | slow_1p08V_125C | slow_1p08V_m40C | fast_1p32V_m40C |
@@ -927,4 +929,139 @@ of energy, and the wider CI inverter 2.4 to 4.1% for about 2.3%. Both together t
 1.000 at slow_1p08V_m40C, the whole margin of the energy row, for a ripple that is still 1.32 to 1.66
 times the kit's. The committed carry inverters were kept, so the energy row keeps a margin of 3.1 to
 5.8%. The ripple row, a stretch row, stays open, as finding 22 of doc/design_review.rst foresees.
+
+7.3 Hand-wired layouts
+~~~~~~~~~~~~~~~~~~~~~~
+
+The hand-wired layouts of doc/layout.rst keep the widths of table 19. Their sign-off run (`signoff run
+signoff/daxel.toml`, the run of doc/layout.rst section 4) gives the energy and ripple ratios of table 22
+against those of the routed layouts (case base of table 21) and the flip of each cell.
+
+.. table:: Table 22. Hand-wired compact layouts in sign-off
+
+   +----------------------------+-----------------+-----------------+-----------------+-----------------+
+   | Figure                     | typ_1p20V_25C   | slow_1p08V_125C | slow_1p08V_m40C | fast_1p32V_m40C |
+   +============================+=================+=================+=================+=================+
+   | energy ratio, routed       | 0.954           | 0.962           | 0.969           | 0.942           |
+   +----------------------------+-----------------+-----------------+-----------------+-----------------+
+   | energy ratio, hand-wired   | 0.926           | 0.933           | 0.941           | 0.915           |
+   +----------------------------+-----------------+-----------------+-----------------+-----------------+
+   | ripple ratio, routed       | 1.546           | 1.666           | 1.791           | 1.460           |
+   +----------------------------+-----------------+-----------------+-----------------+-----------------+
+   | ripple ratio, hand-wired   | 1.546           | 1.643           | 1.707           | 1.466           |
+   +----------------------------+-----------------+-----------------+-----------------+-----------------+
+
+The flip, worst of 30 samples, falls from 532.1, 413.3 and 463.0 ps to 501.0, 400.2 and 450.4 ps for
+daxel_fa_1, and from 346.4, 262.2 and 311.6 ps to 311.9, 255.2 and 286.5 ps for daxel_xorxnor2_1 (at
+slow_1p08V_m40C, sf_1p08V_m40C and fs_1p08V_m40C). The energy ratio is still above the aim of 0.9,
+and the ripple barely moves, because the carry path (ci_n, co_n and their inverters) kept its devices
+and its wiring length.
+
+The flip study was run once more on the extracted hand-wired layouts, with the command::
+
+   python3 benches/flip_study.py --corners slow_1p08V_m40C --table hand --jobs 8 "base=" \
+       "inv_row=inv_n*1.54,inv_p*1.5" "inv_max=inv_n*1.92,inv_p*1.77" "core_p_1.15=core_p*1.15" \
+       "wire0=wire*0" "core_wire0=wire*0@core_xor+core_xnor" \
+       "inv_max_core0=inv_n*1.92,inv_p*1.77,wire*0@core_xor+core_xnor"
+
+which made 8 runs in 15 s on 8 cores. Table 23 gives the nominal flip of each case. Case inv_max takes
+the input inverters to 0.96/1.24 um, the widest single stripes that the rows allow.
+
+.. table:: Table 23. Nominal flip at slow_1p08V_m40C on the hand-wired layouts (ps)
+
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | Case          | Edit                                     | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
+   +===============+==========================================+==================+============+============+
+   | base          | none                                     | 292.6            | 472.7      | 568.2      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | inv_row       | input inverters 0.77/1.05 um             | 225.4            | 411.4      | 543.5      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | inv_max       | input inverters 0.96/1.24 um             | 205.3            | 404.2      | 535.3      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | core_p_1.15   | pMOS core legs 0.805 um                  | 284.2            | 455.4      | 570.4      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | wire0         | no wiring capacitors                     | 177.4            | 254.4      | 282.4      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | core_wire0    | no wiring on core_xor and core_xnor      | 198.0            | 290.4      | 380.3      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+   | inv_max_core0 | inv_max and core_wire0                   | 139.8            | 238.0      | 333.3      |
+   +---------------+------------------------------------------+------------------+------------+------------+
+
+daxel_fa_2 is still in its first layout. For daxel_fa_1 the widest input inverters gain 69 ps and then
+stop paying, while the wiring of the two core nodes alone costs 182 ps, so the flip row is closed by the
+core wiring first. The widths were kept, and the row stays open.
+
+The core and carry transmission gates were then swept together on the same netlists, and the widest
+input inverters combined with the widest core of that sweep, with the commands::
+
+   python3 benches/flip_study.py --corners slow_1p08V_m40C --table hand_tg --jobs 8 "base=" \
+       "core_0.85=core_n*0.85,core_p*0.85" "core_1.15=core_n*1.15,core_p*1.15" \
+       "core_1.3=core_n*1.3,core_p*1.3" "carry_1.5=carry_n*1.5,carry_p*1.5" \
+       "core_1.15_carry_1.5=core_n*1.15,core_p*1.15,carry_n*1.5,carry_p*1.5"
+   python3 benches/flip_study.py --corners slow_1p08V_m40C,sf_1p08V_m40C,fs_1p08V_m40C \
+       --table hand_combo --jobs 8 "base=" "inv_row_core1.3=inv_n*1.54,inv_p*1.5,core_n*1.3,core_p*1.3" \
+       "inv_p9_core1.3=inv_n*1.38,inv_p*1.28,core_n*1.3,core_p*1.28" \
+       "inv_max_core1.3=inv_n*1.92,inv_p*1.77,core_n*1.3,core_p*1.3"
+
+which made 6 and 12 runs in 16 s and 27 s on 8 cores. Table 24 gives the nominal flip of daxel_fa_1 for
+the cases that bound the sweep (the two other combinations fall between base and inv_max_core1.3).
+
+.. table:: Table 24. Transmission-gate sweep on the hand-wired daxel_fa_1 (nominal flip, ps)
+
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | Case                | Edit                                      | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
+   +=====================+===========================================+=================+===============+===============+
+   | base                | none                                      | 472.7           | 363.2         | 424.1         |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | core_0.85           | core legs 0.34/0.595 um                   | 498.0           |               |               |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | core_1.15           | core legs 0.46/0.805 um                   | 456.4           |               |               |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | core_1.3            | core legs 0.52/0.91 um                    | 446.0           |               |               |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | carry_1.5           | carry legs 0.45/0.45 um                   | 489.4           |               |               |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | core_1.15_carry_1.5 | both                                      | 471.9           |               |               |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+   | inv_max_core1.3     | input inverters 0.96/1.24 um, core legs   | 406.8           | 292.8         | 350.9         |
+   |                     | 0.52/0.91 um                              |                 |               |               |
+   +---------------------+-------------------------------------------+-----------------+---------------+---------------+
+
+Wider carry legs slow the core, as finding 20 of doc/design_review.rst predicts, so the carry gates stay
+at 0.30/0.30 um. The widest core and input inverters together still leave daxel_fa_1 at 407 ps nominal at
+slow_1p08V_m40C, and the worst of 30 samples lies some 6% above the nominal flip in sign-off, so no
+width that the rows allow meets the flip row while the core nodes carry their present wiring. Every such
+width would also load A, B and the core nodes' drivers and cost energy, which is still above the aim of
+0.9, so the committed widths were kept.
+
+The carry study of section 7.2 was run again on the sign-off run folders of the hand-wired layouts, with
+the command of that section and --jobs 8 (15 minutes on 8 cores). Table 25 gives the ratios of rca8_fa
+against kit_rca8_abc. Case base gives the sign-off figures of table 22.
+
+.. table:: Table 25. Carry inverters of the hand-wired daxel_fa_1 against the energy and ripple rows
+
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | Case         | Ratio  | typ_1p20V_25C   | slow_1p08V_125C | slow_1p08V_m40C | fast_1p32V_m40C |
+   +==============+========+=================+=================+=================+=================+
+   | base         | energy | 0.926           | 0.933           | 0.941           | 0.915           |
+   |              +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.546           | 1.643           | 1.707           | 1.466           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | ci_1.5       | energy | 0.947           | 0.952           | 0.960           | 0.937           |
+   |              +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.514           | 1.601           | 1.676           | 1.434           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | co_1.5       | energy | 0.937           | 0.943           | 0.952           | 0.924           |
+   |              +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.422           | 1.523           | 1.640           | 1.360           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+   | ci_co_1.5    | energy | 0.954           | 0.959           | 0.969           | 0.944           |
+   |              +--------+-----------------+-----------------+-----------------+-----------------+
+   |              | ripple | 1.367           | 1.443           | 1.554           | 1.312           |
+   +--------------+--------+-----------------+-----------------+-----------------+-----------------+
+
+The wider CO inverter now buys 4 to 8% of ripple for about 1% of energy, and the wider CI inverter 2 to 3%
+for about 2%. The energy ratio is still above 0.9 at every corner, so no energy is spent on the ripple
+row. The committed carry inverters were kept, and the energy row keeps a margin of 5.9 to 8.5% below its
+limit of 1.0.
 

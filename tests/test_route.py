@@ -2,8 +2,6 @@
 # test_route.py : level router and group order search
 # ------------------------------------------------------------------------------
 import random
-import shutil
-from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -13,7 +11,11 @@ from daxel.layout import D, G, Label, Via, Wire, arrange  # noqa: F401  (names u
 from daxel.layout import route
 from daxel.layout.generator import CellBuilder, RecipeError
 
-ROOT = Path(__file__).resolve().parents[1]
+
+
+# the rows with two channel tracks that the level router was written for
+TWO_TRACK_ROWS = (1.25, 2.25)
+TWO_TRACK_LEVELS = [("B1", 0.53), ("N", 1.10), ("C1", 1.49), ("C2", 1.91), ("P", 2.40), ("P1", 2.79), ("P2", 3.18)]
 
 
 def buffer(**changes):
@@ -23,8 +25,8 @@ def buffer(**changes):
         NAME="t_buf",
         PINS={"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"},
         NETS=["mid"],
-        PITCH=compact.PITCH, RAIL_PITCH=compact.RAIL_PITCH, ROWS=compact.ROWS,
-        CONTACT_SIDE=compact.CONTACT_SIDE, RAIL_REACH=True, LEVELS=compact.LEVELS,
+        PITCH=0.38, RAIL_PITCH=0.38, ROWS=TWO_TRACK_ROWS,
+        CONTACT_SIDE=compact.CONTACT_SIDE, RAIL_REACH=True, LEVELS=TWO_TRACK_LEVELS,
         GROUPS=groups, ORDER=[(0, False), (1, False)], COLUMNS=arrange(groups, [(0, False), (1, False)]),
         PADS={}, WIRES=[], LABELS=[],
     )
@@ -133,21 +135,3 @@ def test_unreachable_terminal_fails():
     recipe = buffer(LEVELS=[("N", 1.10), ("P", 2.40)])
     with pytest.raises(route.RouteError, match="no pad level"):
         route.route(route.Grid(recipe), random.Random(1), 5, route.GROWTH)
-
-
-@pytest.mark.parametrize("name", ["daxel_xorxnor2_1", "daxel_fa_1"])
-def test_apply_gives_the_committed_routing_again(tmp_path, name):
-    source = ROOT / "daxel" / "cells" / f"{name}.py"
-    copy = tmp_path / f"{name}.py"
-    shutil.copy(source, copy)
-    text = copy.read_text()
-    head = text.split(route.ROUTING_MARK)[0]
-    recipe = SimpleNamespace(**{key: value for key, value in vars(__import__(
-        f"daxel.cells.{name}", fromlist=["NAME"])).items() if key.isupper()})
-    recipe.__file__ = str(copy)
-    route.apply(recipe, recipe.ORDER, recipe.ROUTE_SEED, "test")
-    written = copy.read_text()
-    assert written.startswith(head.rstrip())
-    assert written.count(route.ROUTING_MARK) == 1
-    # the recorded order and seed give the committed routing again
-    assert written.split("# written by test\n")[1] == text.split(route.ROUTING_MARK)[1].split("\n", 2)[2]

@@ -3,15 +3,18 @@
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
-# Rows, contacts and routing levels (um)
+# Rows, contacts and wiring levels (um)
 # ------------------------------------------------------------------------------
+# The rows sit at the well rules (NW.d, NW.c), so the channel holds one Metal1 track (C) and
+# every gate crosses 0.62 um of field. B2 and P1 run over the rows and pass the rail columns;
+# B1 and P2 take pads. HIGH is the Metal2 track of the core node that drops to its contacts.
 PITCH = 0.38
-RAIL_PITCH = 0.38
-ROWS = (1.25, 2.25)
+ROWS = (1.44, 2.06)
 CONTACT_SIDE = "channel"
 RAIL_REACH = True
-LEVELS = [("B1", 0.53), ("N", 1.10), ("C1", 1.49), ("C2", 1.91),
-          ("P", 2.40), ("P1", 2.79), ("P2", 3.18)]
+LEVELS = [("B1", 0.53), ("B2", 0.90), ("N", 1.29), ("C", 1.75),
+          ("P", 2.21), ("P1", 2.80), ("P2", 3.18)]
+HIGH = 2.75
 
 # ------------------------------------------------------------------------------
 # Device widths (um)

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # daxel_fa_1.py : full adder, transmission-gate core and pass stages
 # ------------------------------------------------------------------------------
-from daxel.cells.compact import (CONTACT_SIDE, INV, LEVELS, MF, OUT, PASS, PITCH, RAIL_PITCH,  # noqa: F401
+from daxel.cells.compact import (CONTACT_SIDE, HIGH, INV, LEVELS, MF, OUT, PASS, PITCH,  # noqa: F401
                                  RAIL_REACH, ROWS, TG)
 from daxel.layout import D, G, Label, Via, Wire, arrange  # noqa: F401
 
@@ -12,152 +12,122 @@ PINS = {"A": "input", "B": "input", "CI": "input", "CO": "output", "S": "output"
 NETS = ["a_n", "b_n", "ci_n", "core_xor", "core_xnor", "co_n", "s_n"]
 X, XN = "core_xor", "core_xnor"
 
+CARRY = 2.25    # the Metal2 run of co_n, between the channel and HIGH
+
 # ------------------------------------------------------------------------------
 # Groups of shared diffusion
 # ------------------------------------------------------------------------------
+# The carry pass gates are split (each takes core_xor on one row and core_xnor on the other), so
+# ci_n, co_n and a_n each fill a whole column and the carry stage shares ci_n with the CI
+# inverter and a_n with the core. Gates beside a rail column sit 0.29 um from it where their
+# pad is in the channel and 0.37 um or more where it lies outside the rows (Cnt.e).
 GROUPS = [
-    # input inverters B and A, core
-    [D("b_n"), G("B", **INV), D("VSS"), G("A", **INV), D("a_n"), G("B", **TG), D(X, XN), G("A", **TG),
-     D("b_n"), G("a_n", **TG), D(XN, X), G("b_n", **TG), D("a_n")],
-    # carry pass stage
-    [D("a_n", "ci_n"), G(XN, **PASS), D("co_n"), G(X, **PASS), D("ci_n", "a_n")],
-    # sum pass stage, holders, output inverter S
-    [D(XN, X), G("ci_n", **PASS), D("s_n"), G("CI", **PASS), D(X, XN), G(XN, X, **MF), D("VSS"),
-     G("s_n", **OUT), D("S")],
-    # input inverter CI, output inverter CO
-    [D("ci_n"), G("CI", **INV), D("VSS"), G("co_n", **OUT), D("CO")],
+    # output inverter S, holders, sum pass stage
+    [D("S"), G("s_n", **OUT), D("VSS", pitch=0.37), G(XN, X, pitch=0.44, **MF), D(X, XN), G("CI", **PASS),
+     D("s_n"), G("ci_n", **PASS), D(XN, X)],
+    # output inverter CO, input inverter CI, carry pass stage, core, input inverters A and B
+    [D("CO"), G("co_n", **OUT), D("VSS", pitch=0.29), G("CI", pitch=0.29, **INV), D("ci_n"),
+     G(X, XN, **PASS), D("co_n"), G(XN, X, pitch=0.42, **PASS), D("a_n", pitch=0.42),
+     G("b_n", pitch=0.255, **TG), D(XN, X, pitch=0.255), G("a_n", pitch=0.255, **TG), D("b_n", pitch=0.255),
+     G("A", **TG), D(X, XN), G("B", **TG), D("a_n"), G("A", **INV), D("VSS", pitch=0.37),
+     G("B", pitch=0.37, **INV), D("b_n")],
 ]
-ORDER_SEED = 1
-SEARCH = 12
-SITES = 27
-
-# the core nodes cross every other net of the cell, so their long runs take Metal2
-METAL2_WEIGHT = {X: 0.7, XN: 0.7}
-
-# ------------------------------------------------------------------------------
-# Routing
-# ------------------------------------------------------------------------------
-# written by python3 -m daxel.layout.route daxel_fa_1 --search 12 --apply (ORDER_SEED 1)
-ORDER = [(0, False), (1, False), (2, False), (3, False)]
-ROUTE_SEED = 2
+ORDER = [(0, False), (1, False)]
 COLUMNS = arrange(GROUPS, ORDER)
+SITES = 24
 
+# ------------------------------------------------------------------------------
+# Routing, written by hand
+# ------------------------------------------------------------------------------
+# core_xor runs in Metal1 on the channel track and passes the inverters between the two groups
+# on P1; core_xnor runs in Metal2 on HIGH and drops to its contacts and pads, so the two cross
+# without a jog. Nets that join their rows where core_xor passes (s_n, co_n, a_n, b_n) do so
+# through Metal2 straps. CI and co_n leave their inverters in Metal2; B crosses the rail column
+# between its gates in Metal2 on P2.
 PADS = {
-    "g0": {'np': [(0.53, 'v'), (1.49, 'v'), (3.18, 'v')]},
-    "g1": {'np': [(0.53, 'v')]},
-    "g2": {'np': [(3.18, 'v')]},
-    "g3": {'np': [(0.53, 'v')]},
-    "g4": {'np': [(3.18, 'v')]},
-    "g5": {'np': [(1.91, 'v')]},
-    "g6": {'np': [(0.53, 'v')]},
-    "g7": {'np': [(3.18, 'v')]},
-    "g8": {'np': [(1.49, 'v')]},
-    "g9": {'np': [(2.79, 'v')]},
-    "g10": {'n': [(0.53, 'v')], 'p': [(1.91, 'v'), (3.18, 'v')]},
-    "g11": {'np': [(3.18, 'v')]},
-    "g12": {'np': [(3.18, 'v')]},
-    "g13": {'np': [(1.91, 'v')]},
+    "g0": {"np": [(0.90, "v")]},
+    "g1": {"n": [(0.53, "h")], "p": [(2.80, "v")]},
+    "g2": {"np": [(0.53, "h")]},
+    "g3": {"np": [(0.90, "v")]},
+    "g4": {"np": [(1.75, "v")]},
+    "g5": {"np": [(1.75, "v")]},
+    "g6": {"n": [(0.90, "v")], "p": [(3.18, "h")]},
+    "g7": {"n": [(0.90, "v")], "p": [(2.80, "v")]},
+    "g8": {"np": [(3.18, "h")]},
+    "g9": {"np": [(0.53, "h")]},
+    "g10": {"np": [(0.53, "h")]},
+    "g11": {"np": [(3.18, "h")]},
+    "g12": {"np": [(0.53, "v")]},
+    "g13": {"np": [(1.75, "v")]},
 }
 
 WIRES = [
-    Wire("A", "Metal1", [("g1", 0.53), ("g3", 0.53)]),
-    Wire("B", "Metal1", [("g0", 2.79), ("g1", 2.79)]),
-    Wire("B", "Metal1", [("g1", 3.18), ("g2", 3.18)]),
-    Wire("B", "Metal1", [("g0", 0.53), ("g0", 1.49)]),
-    Wire("B", "Metal1", [("g0", 2.79), ("g0", 3.18)]),
-    Wire("B", "Metal1", [("g1", 2.79), ("g1", 3.18)]),
-    Wire("CI", "Metal1", [("g9", 2.79), ("g12", 2.79)]),
-    Wire("CI", "Metal1", [("g12", 2.79), ("g12", 3.18)]),
-    Wire("CO", "Metal1", [("d17", 1.10), ("d17", 2.40)]),
-    Wire("S", "Metal1", [("d14", 1.10), ("d14", 2.40)]),
-    Wire("a_n", "Metal1", [("d6", 1.10), ("d7", 1.10)]),
-    Wire("a_n", "Metal1", [("d2", 1.49), ("g2", 1.49)]),
-    Wire("a_n", "Metal1", [("d6", 1.49), ("d7", 1.49)]),
-    Wire("a_n", "Metal1", [("d2", 2.40), ("g2", 2.40)]),
-    Wire("a_n", "Metal1", [("d2", 2.79), ("d3", 2.79)]),
-    Wire("a_n", "Metal1", [("d6", 2.79), ("d9", 2.79)]),
-    Wire("a_n", "Metal1", [("d3", 3.18), ("d6", 3.18)]),
-    Wire("a_n", "Metal1", [("d2", 1.10), ("d2", 1.49)]),
-    Wire("a_n", "Metal1", [("d2", 2.40), ("d2", 2.79)]),
-    Wire("a_n", "Metal1", [("g2", 1.49), ("g2", 2.79)]),
-    Wire("a_n", "Metal1", [("d3", 2.79), ("d3", 3.18)]),
-    Wire("a_n", "Metal1", [("d6", 1.10), ("d6", 3.18)]),
-    Wire("a_n", "Metal1", [("d7", 1.10), ("d7", 1.49)]),
-    Wire("a_n", "Metal1", [("d9", 2.40), ("d9", 2.79)]),
-    Wire("b_n", "Metal1", [("d4", 0.53), ("g4", 0.53)]),
-    Wire("b_n", "Metal1", [("d0", 1.91), ("d1", 1.91)]),
-    Wire("b_n", "Metal1", [("d4", 2.79), ("g5", 2.79)]),
-    Wire("b_n", "Metal1", [("d0", 1.10), ("d0", 2.40)]),
-    Wire("b_n", "Metal1", [("d1", 1.91), ("d1", 2.40)]),
-    Wire("b_n", "Metal1", [("d4", 0.53), ("d4", 1.10)]),
-    Wire("b_n", "Metal1", [("d4", 2.40), ("d4", 2.79)]),
-    Wire("b_n", "Metal1", [("g5", 1.91), ("g5", 2.79)]),
-    Wire("b_n", "Metal2", [("g1", 0.53), ("g4", 0.53)]),
-    Wire("b_n", "Metal2", [("d1", 2.40), ("d4", 2.40)]),
-    Wire("b_n", "Metal2", [("g1", 0.53), ("g1", 2.40)]),
-    Via("b_n", ("d1", 2.35), "h"),
-    Via("b_n", ("d4", 2.35), "h"),
-    Via("b_n", ("g4", 0.53), "h"),
-    Wire("ci_n", "Metal1", [("d9", 1.49), ("g8", 1.49)]),
-    Wire("ci_n", "Metal1", [("d7", 1.91), ("d7", 2.40)]),
-    Wire("ci_n", "Metal1", [("d9", 1.10), ("d9", 1.49)]),
-    Wire("ci_n", "Metal1", [("d15", 0.53), ("d15", 2.40)]),
-    Wire("ci_n", "Metal2", [("g6", 0.53), ("d15", 0.53)]),
-    Wire("ci_n", "Metal2", [("d7", 1.91), ("g6", 1.91)]),
-    Wire("ci_n", "Metal2", [("g6", 0.53), ("g6", 1.91)]),
-    Wire("ci_n", "Metal2", [("d9", 0.53), ("d9", 1.10)]),
-    Via("ci_n", ("d7", 1.91), "h"),
-    Via("ci_n", ("d9", 1.05), "h"),
-    Via("ci_n", ("d15", 0.53), "h"),
-    Wire("co_n", "Metal1", [("d8", 1.91), ("d10", 1.91)]),
-    Wire("co_n", "Metal1", [("d16", 1.91), ("g13", 1.91)]),
-    Wire("co_n", "Metal1", [("d8", 1.10), ("d8", 2.40)]),
-    Wire("co_n", "Metal2", [("d10", 1.91), ("d16", 1.91)]),
-    Via("co_n", ("d10", 1.91), "h"),
-    Via("co_n", ("d16", 1.91), "h"),
-    Wire("core_xnor", "Metal1", [("g5", 0.53), ("g10", 0.53)]),
-    Wire("core_xnor", "Metal1", [("d5", 1.10), ("g5", 1.10)]),
-    Wire("core_xnor", "Metal1", [("d3", 1.49), ("g5", 1.49)]),
-    Wire("core_xnor", "Metal1", [("g9", 1.91), ("d12", 1.91)]),
-    Wire("core_xnor", "Metal1", [("d3", 1.49), ("d3", 2.40)]),
-    Wire("core_xnor", "Metal1", [("d5", 1.10), ("d5", 1.49)]),
-    Wire("core_xnor", "Metal1", [("g5", 0.53), ("g5", 1.49)]),
-    Wire("core_xnor", "Metal1", [("d10", 0.53), ("d10", 1.10)]),
-    Wire("core_xnor", "Metal1", [("g9", 0.53), ("g9", 1.91)]),
-    Wire("core_xnor", "Metal1", [("d12", 1.91), ("d12", 2.40)]),
-    Wire("core_xor", "Metal1", [("d12", 1.49), ("g10", 1.49)]),
-    Wire("core_xor", "Metal1", [("g4", 1.91), ("d5", 1.91)]),
-    Wire("core_xor", "Metal1", [("d7", 3.18), ("g10", 3.18)]),
-    Wire("core_xor", "Metal1", [("d5", 1.91), ("d5", 2.40)]),
-    Wire("core_xor", "Metal1", [("d10", 2.40), ("d10", 3.18)]),
-    Wire("core_xor", "Metal1", [("d12", 1.10), ("d12", 1.49)]),
-    Wire("core_xor", "Metal1", [("g10", 1.49), ("g10", 1.91)]),
-    Wire("core_xor", "Metal2", [("d3", 1.10), ("g4", 1.10)]),
-    Wire("core_xor", "Metal2", [("g4", 1.91), ("g5", 1.91)]),
-    Wire("core_xor", "Metal2", [("g5", 2.79), ("d6", 2.79)]),
-    Wire("core_xor", "Metal2", [("d6", 3.18), ("d7", 3.18)]),
-    Wire("core_xor", "Metal2", [("g4", 1.10), ("g4", 1.91)]),
-    Wire("core_xor", "Metal2", [("g5", 1.91), ("g5", 2.79)]),
-    Wire("core_xor", "Metal2", [("d6", 2.79), ("d6", 3.18)]),
-    Via("core_xor", ("d3", 1.05), "h"),
-    Via("core_xor", ("g4", 1.91), "h"),
-    Via("core_xor", ("d7", 3.18), "h"),
-    Wire("s_n", "Metal1", [("g11", 3.18), ("d14", 3.18)]),
-    Wire("s_n", "Metal1", [("d11", 1.10), ("d11", 2.40)]),
-    Wire("s_n", "Metal2", [("d11", 2.40), ("d14", 2.40)]),
-    Wire("s_n", "Metal2", [("d14", 2.40), ("d14", 3.18)]),
-    Via("s_n", ("d11", 2.35), "h"),
-    Via("s_n", ("d14", 3.18), "h"),
+    # outputs
+    Wire("S", "Metal1", [("d0", 1.29), ("d0", 2.21)]),
+    Wire("CO", "Metal1", [("d5", 1.29), ("d5", 2.21)]),
+    # core_xor
+    Wire(X, "Metal1", [("g1", 2.80), ("g1", 1.75), ("d4", 1.75), ("d4", 2.80), ("g6", 2.80), ("g6", 0.90)]),
+    Wire(X, "Metal1", [("d2", 1.75), ("d2", 1.29)]),
+    Wire(X, "Metal1", [("g6", 1.75), ("d12", 1.75), ("d12", 1.29)]),
+    Wire(X, "Metal1", [("g7", 1.75), ("g7", 2.80)]),
+    Wire(X, "Metal1", [("d10", 1.75), ("d10", 2.21)]),
+    # core_xnor
+    Via(XN, ("g1", 0.53), "h"),
+    Via(XN, ("d2", 2.21), "v"),
+    Via(XN, ("d4", 1.29), "h"),
+    Via(XN, ("g6", 3.18), "h"),
+    Via(XN, ("g7", 0.90), "v"),
+    Via(XN, ("d10", 1.29), "h"),
+    Via(XN, ("d12", 2.21), "v"),
+    Wire(XN, "Metal2", [("g1", 0.53), ("g1", HIGH), ("d12", HIGH), ("d12", 2.21)]),
+    Wire(XN, "Metal2", [("d2", HIGH), ("d2", 2.21)]),
+    Wire(XN, "Metal2", [("d4", HIGH), ("d4", 1.29)]),
+    Wire(XN, "Metal2", [("g6", HIGH), ("g6", 3.18)]),
+    Wire(XN, "Metal2", [("g7", HIGH), ("g7", 0.90)]),
+    Wire(XN, "Metal2", [("d10", HIGH), ("d10", 1.29)]),
+    # s_n
+    Via("s_n", ("d3", 1.29), "h"),
+    Via("s_n", ("d3", 2.21), "h"),
+    Wire("s_n", "Metal2", [("d3", 1.29), ("d3", 2.21)]),
+    Wire("s_n", "Metal1", [("d3", 1.29), ("d3", 0.90), ("g0", 0.90)]),
+    # co_n
+    Via("co_n", ("d8", 1.29), "v"),
+    Via("co_n", ("d8", 2.21), "v"),
+    Via("co_n", ("g4", 1.75), "v"),
+    Wire("co_n", "Metal2", [("d8", 1.29), ("d8", CARRY), ("g4", CARRY), ("g4", 1.75)]),
+    # ci_n
+    Wire("ci_n", "Metal1", [("d7", 2.21), ("d7", 0.90), ("g3", 0.90)]),
+    # CI
+    Via("CI", ("g5", 1.75), "v"),
+    Via("CI", ("g2", 0.53), "h"),
+    Wire("CI", "Metal2", [("g5", 1.75), ("g5", 0.53), ("g2", 0.53)]),
+    # a_n
+    Wire("a_n", "Metal1", [("d9", 1.29), ("d9", 0.90), ("d13", 0.90), ("d13", 2.21)]),
+    Wire("a_n", "Metal1", [("g9", 0.53), ("g9", 0.90)]),
+    Via("a_n", ("d9", 1.29), "v"),
+    Via("a_n", ("d9", 2.21), "v"),
+    Wire("a_n", "Metal2", [("d9", 1.29), ("d9", 2.21)]),
+    # b_n
+    Wire("b_n", "Metal1", [("g8", 3.18), ("g8", 2.80), ("d15", 2.80), ("d15", 1.29)]),
+    Wire("b_n", "Metal1", [("d11", 2.21), ("d11", 2.80)]),
+    Via("b_n", ("d11", 1.29), "h"),
+    Via("b_n", ("d11", 2.21), "v"),
+    Wire("b_n", "Metal2", [("d11", 1.29), ("d11", 2.21)]),
+    # inputs A and B
+    Wire("A", "Metal1", [("g10", 0.53), ("g12", 0.53)]),
+    Via("B", ("g11", 3.18), "h"),
+    Via("B", ("g13", 1.75), "v"),
+    Wire("B", "Metal2", [("g11", 3.18), ("g13", 3.18), ("g13", 1.75)]),
 ]
 
 LABELS = [
-    Label("A", ("g1", 0.53)),
-    Label("B", ("g0", 0.53)),
-    Label("CI", ("g9", 2.79)),
-    Label("CO", ("d17", "n")),
-    Label("S", ("d14", "n")),
-    Label("core_xor", ("g7", 3.18)),
-    Label("core_xnor", ("g6", 0.53)),
-    Label("co_n", ("g13", 1.91)),
-    Label("s_n", ("g11", 3.18)),
+    Label("A", ("g11", 0.53)),
+    Label("B", ("g13", 1.75)),
+    Label("CI", ("g5", 1.75)),
+    Label("CO", ("d5", "n")),
+    Label("S", ("d0", "n")),
+    Label(X, ("d12", 1.75)),
+    Label(XN, ("g7", 0.90)),
+    Label("co_n", ("g4", 1.75)),
+    Label("s_n", ("g0", 0.90)),
 ]

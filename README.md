@@ -16,10 +16,11 @@ cell (daxel_maj3_1), all built on a transmission-gate XOR/XNOR core with restori
 does the same for the kit reference adder (blocks/adders/kit_rca8_abc.v, mapped by Yosys and ABC onto the kit's cells
 alone, and its SPICE form benches/kit_rca8_abc.inc). `make report` prints the sign-off summary with the energy and
 carry ripple of each 8-bit adder beside the kit's.
-`make route` rewrites the wiring of daxel_xorxnor2_1 and daxel_fa_1 with the level router
-(daxel/layout/route.py), which also searches the order of their groups, and `make plan` that of the other three
-cells with the route planner of the first layouts (daxel/layout/plan.py). Both are run by hand after a change of
-columns or widths, and tests hold the committed wiring to their output.
+The wiring of daxel_xorxnor2_1 and daxel_fa_1 is written by hand in their recipes. `make plan` rewrites that of
+the other three cells with the route planner of the first layouts (daxel/layout/plan.py) after a change of columns
+or widths, and a test holds the committed wiring to its output. The level router (`python3 -m daxel.layout.route
+CELL`) searches group orders and routes a compact recipe on its levels. It was used for the first compact layouts
+and is kept for trials of new recipes.
 
 ## Tools
 

@@ -69,7 +69,7 @@ or its Activ (Act.c past the gate) would not reach the column's strip.
 The wiring of both compact cells is written by hand in their recipes, on the levels of table 1. core_xor
 runs in Metal1 on the channel track and core_xnor in Metal2 on its track at 2.75 um, from which it drops to
 each contact and pad. The two core nodes therefore cross wherever they must without a jog, and core_xor
-needs no Via1 except where it passes the inverters between the two groups of daxel_fa_1, on P1. A net that
+needs no Via1 at all. In daxel_fa_1 it passes the inverters between the two groups on P1. A net that
 joins its two rows in a column where core_xor passes (a_n, b_n, s_n, co_n) does so through a Metal2 strap
 between two Via1 on its strips. Outside the core, a_n runs on B2 and b_n on P1. Each gate takes one pad,
 and a split gate one pad on each side. In daxel_fa_1 the holders and both carry pass gates are split, so
@@ -80,9 +80,12 @@ The generator's own check fails a recipe whose nets touch on a conducting layer,
 the judge of every spacing (`signoff run signoff/daxel.toml`, check drc).
 
 The level router, daxel/layout/route.py, wired the first compact layouts on rows with two channel tracks.
-It searches the order of a recipe's groups (GROUPS, ORDER_SEED) and routes each order by negotiation. On
-the rows of table 1 it left overlaps in every order tried, and its spacing model knows nothing of B2 and
-P1, so it is kept for trials of new recipes and no longer writes a committed layout.
+It searches the order of a recipe's groups (GROUPS, ORDER_SEED) and routes each order by negotiation. In a
+trial on the rows of table 1, with the four groups of a first hand plan of daxel_fa_1 (16 orders, four
+seeds each, 600 iterations), 63 of the 64 runs left overlaps. The one layout that routed broke M1.b, M1.d
+and M2.b and failed LVS (core_xor merged with ci_n and co_n). The router's spacing model was written for
+the two-track rows and has no rule for the levels B2 and P1. It is kept for trials of new recipes and no
+longer writes a committed layout.
 
 The pins A and B of daxel_xorxnor2_1 and A of daxel_fa_1 carry a Metal1 bar across two Metal2 tracks,
 as the first style gave every pin. The other pins of the compact cells (X and XN, and B, CI, CO and S of
@@ -154,8 +157,11 @@ more than the total.
    |                  | hand   | 12.75 | 3.08     | 4.32      | 2.05 | 1.83 | 1.16 | 1.15 | 1.61 |
    +------------------+--------+-------+----------+-----------+------+------+------+------+------+
 
-Both cells still miss their wiring goals (6.0 and 10.0 fF), and the rows stand in signoff/pending. Every
-net but core_xnor is shorter than in the routed layouts. In daxel_fa_1 core_xnor runs 7.1 um on Metal2
+Both cells still miss their wiring goals (6.0 and 10.0 fF), and the rows stand in signoff/pending. In
+daxel_fa_1 every named net but core_xnor carries less than in the routed layout. In daxel_xorxnor2_1
+core_xor falls by 1.3 fF while core_xnor, a_n and b_n rise by 0.24 to 0.42 fF, and the largest couplings of
+the cell are now among those three (b_n to core_xnor 0.49 fF, a_n to b_n 0.48 fF, a_n to core_xnor
+0.40 fF), whose Metal2 straps and drops stand side by side in the core. In daxel_fa_1 core_xnor runs 7.1 um on Metal2
 from the holders at the left to the core at the right and drops to seven terminals, and it lies over
 core_xor and b_n on P1 for about 3.7 um of that run. The cell has 17 pads (the three split gates take two
 each), of about 0.06 fF of poly each by the extraction's area and fringe values for poly, and its 14 gates

@@ -961,11 +961,13 @@ The flip study was run once more on the extracted hand-wired layouts, with the c
 
    python3 benches/flip_study.py --corners slow_1p08V_m40C --table hand --jobs 8 "base=" \
        "inv_row=inv_n*1.54,inv_p*1.5" "inv_max=inv_n*1.92,inv_p*1.77" "core_p_1.15=core_p*1.15" \
-       "wire0=wire*0" "core_wire0=wire*0@core_xor+core_xnor" \
+       "mfn_0.7=mfn*0.7" "wire0=wire*0" "core_wire0=wire*0@core_xor+core_xnor" \
        "inv_max_core0=inv_n*1.92,inv_p*1.77,wire*0@core_xor+core_xnor"
 
 which made 8 runs in 15 s on 8 cores. Table 23 gives the nominal flip of each case. Case inv_max takes
-the input inverters to 0.96/1.24 um, the widest single stripes that the rows allow.
+the input inverters to 0.96/1.24 um, the widest single stripes that the rows allow. Case mfn_0.7 is left
+out of the table. The study floors every width at 0.30 um, so Mfn, already at 0.30 um, kept its width and
+the case repeated base to the last digit.
 
 .. table:: Table 23. Nominal flip at slow_1p08V_m40C on the hand-wired layouts (ps)
 

@@ -84,7 +84,7 @@ signoff/daxel.toml` on commit 5668821) and the first layouts beside it.
    |                  +---------+-----------------+---------------+---------------+
    |                  | first   | 415.0           | 341.8         | 370.5         |
    +------------------+---------+-----------------+---------------+---------------+
-   | daxel_fa_1       | hand    | 501.0           | 400.2         | 450.4         |
+   | daxel_fa_1       | hand    | 477.1           | 373.3         | 426.9         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | routed  | 532.1           | 413.3         | 463.0         |
    |                  +---------+-----------------+---------------+---------------+
@@ -98,18 +98,18 @@ signoff/daxel.toml` on commit 5668821) and the first layouts beside it.
    +------------------+---------+-----------------+---------------+---------------+
 
 Every cell keeps a swing of at least 99.999% on its core nodes and 100% on its outputs at all six corners.
-daxel_xorxnor2_1 holds the flip limit at all three corners. daxel_fa_1 is 55 to 80 ps faster than in its first
-layout but still misses at all three, and the flip row stands open in signoff/pending. Without its wiring
-capacitors the extracted daxel_fa_1 settles in 254 ps at slow_1p08V_m40C, and without those of core_xor and
-core_xnor alone in 290 ps (doc/sizing.rst section 7.3), so the miss is still the wiring, 12.75 fF against the
-goal of 10.0 fF.
+daxel_xorxnor2_1 holds the flip limit at all three corners. daxel_fa_1 is 78 to 103 ps faster than in its first
+layout and holds the limit at sf_1p08V_m40C, but misses at the other two, and the flip row stands open in
+signoff/pending. Without its wiring capacitors the extracted daxel_fa_1 settles in 254 ps at slow_1p08V_m40C,
+and without those of core_xor and core_xnor alone in 291 ps (doc/sizing.rst section 7.3), so the miss is still
+the wiring, 11.59 fF against the goal of 10.0 fF.
 
 ---------
 4. Status
 ---------
 
-The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.915 to 0.941 times that
-of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.47 to 1.71 times, at the four library
+The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.872 to 0.892 times that
+of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.35 to 1.56 times, at the four library
 corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` of the hand-wired
 layouts). The routed compact layouts gave 0.942 to 0.969 and 1.46 to 1.79, the first layouts 1.149 to 1.188 and
 1.75 to 2.21. Table 3 gives the figures at each corner.
@@ -119,18 +119,18 @@ layouts). The routed compact layouts gave 0.942 to 0.969 and 1.46 to 1.79, the f
    +-----------------+-------------------+--------------+-------------------+--------------+
    | Corner          | Energy (fJ)       | Energy ratio | Ripple (ps)       | Ripple ratio |
    +=================+===================+==============+===================+==============+
-   | typ_1p20V_25C   | 217.5             | 0.926        | 1349.3            | 1.546        |
+   | typ_1p20V_25C   | 206.8             | 0.881        | 1239.9            | 1.421        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | slow_1p08V_125C | 174.9             | 0.933        | 2251.7            | 1.643        |
+   | slow_1p08V_125C | 166.2             | 0.886        | 2063.9            | 1.506        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | slow_1p08V_m40C | 171.6             | 0.941        | 2367.4            | 1.707        |
+   | slow_1p08V_m40C | 162.6             | 0.892        | 2168.5            | 1.564        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | fast_1p32V_m40C | 266.7             | 0.915        | 849.8             | 1.466        |
+   | fast_1p32V_m40C | 253.9             | 0.872        | 783.3             | 1.351        |
    +-----------------+-------------------+--------------+-------------------+--------------+
 
-The energy row (at most 1.0) is now met, but not the aim of 0.9 or less set for the compact layouts, and the
-ripple stays above the 1.2 to 1.4 that the Daxel architecture (section 4.4) expects before the alternating-carry
-cell. The open items of the cells are listed in table 4. Liberty, Verilog and the routed
+The energy row (at most 1.0) is met, and so is the ratio of 0.9 or less set for the compact layouts, by 0.008 at
+slow_1p08V_m40C. The ripple stays above the 1.2 to 1.4 that the Daxel architecture (section 4.4) expects before
+the alternating-carry cell. The open items of the cells are listed in table 4. Liberty, Verilog and the routed
 block follow in later steps.
 
 .. table:: Table 4. Open items
@@ -138,13 +138,14 @@ block follow in later steps.
    +----------------------------------+------------------------------------------------------------------+
    | Item                             | State                                                            |
    +==================================+==================================================================+
-   | flip row                         | missed by daxel_fa_1 (400 to 501 ps) and, at slow_1p08V_m40C at  |
-   |                                  | least, by the three cells in their first layouts, against 400 ps |
+   | flip row                         | missed by daxel_fa_1 (477 and 427 ps at slow_1p08V_m40C and      |
+   |                                  | fs_1p08V_m40C) and, at slow_1p08V_m40C at least, by the three    |
+   |                                  | cells in their first layouts, against 400 ps                     |
    +----------------------------------+------------------------------------------------------------------+
    | wiring goals                     | missed by all five cells, 7.40 to 19.96 fF against 6.0 to        |
    |                                  | 10.0 fF                                                          |
    +----------------------------------+------------------------------------------------------------------+
-   | ripple row (stretch)             | missed, 1.466 to 1.707 against 1.0                               |
+   | ripple row (stretch)             | missed, 1.351 to 1.564 against 1.0                               |
    +----------------------------------+------------------------------------------------------------------+
    | Liberty, Verilog, routed block   | not built yet                                                    |
    +----------------------------------+------------------------------------------------------------------+

@@ -268,7 +268,7 @@ The coverage of each finding is given in table 4. Finding 7 is held in full by t
 after extraction, and the row misses its limit, so both stay open. .ci/run covers the budget of
 finding 4 only for the steps that exist. The rca8_energy and rca8_delay benches now measure
 findings 5, 10, 11 and 13 on abutted extracted cells (doc/energy.rst, doc/ripple.rst). The energy
-row missed on the first layouts (1.149 to 1.188) and is met on the compact layouts (0.915 to 0.941 hand-wired),
+row missed on the first layouts (1.149 to 1.188) and is met on the compact layouts (0.872 to 0.892 hand-wired),
 with the library held to the lower kit adder as finding 5 asks. Until Liberty exists, the second method of finding 13 is eight times the carry delay
 of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan.
 
@@ -312,7 +312,7 @@ of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan
    | 13  | tests/test_rca8_delay   | The OpenSTA path of the same edge, once    | 3    | daxel:liberty                  |
    |     | .py (eight carries)     | Liberty exists                             |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 14  | flip bench (not met)    | daxel_fa_1 flips in 501 ps against 400 ps  | 2, 5 | daxel:spec:xor_flip,           |
+   | 14  | flip bench (not met)    | daxel_fa_1 flips in 477 ps against 400 ps  | 2, 5 | daxel:spec:xor_flip,           |
    |     |                         | in its compact layout; study_fa10 in the   |      | release:cell:study_fa10        |
    |     |                         | study                                      |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+

@@ -67,13 +67,17 @@ or its Activ (Act.c past the gate) would not reach the column's strip.
 -----------------
 
 The wiring of both compact cells is written by hand in their recipes, on the levels of table 1. core_xor
-runs in Metal1 on the channel track and core_xnor in Metal2 on its track at 2.75 um, from which it drops to
-each contact and pad. The two core nodes therefore cross wherever they must without a jog, and core_xor
-needs no Via1 at all. In daxel_fa_1 it passes the inverters between the two groups on P1. A net that
-joins its two rows in a column where core_xor passes (a_n, b_n, s_n, co_n) does so through a Metal2 strap
-between two Via1 on its strips. Outside the core, a_n runs on B2 and b_n on P1. Each gate takes one pad,
-and a split gate one pad on each side. In daxel_fa_1 the holders and both carry pass gates are split, so
-that ci_n, co_n and a_n each fill a column and the carry stage shares its diffusion with the CI inverter
+runs in Metal1 and core_xnor in Metal2 on its track at 2.75 um, from which it drops to each contact and
+pad. The two core nodes therefore cross wherever they must without a jog, and core_xor needs no Via1 at
+all. In daxel_xorxnor2_1 core_xor runs on the channel track, and a_n and b_n join their rows through
+Metal2 straps between two Via1 on their strips where it passes. In daxel_fa_1 core_xor runs on P1 from the
+holders across the sum and carry stages to the core and takes the channel track only to reach its nMOS
+contacts, so s_n, co_n and a_n join their rows in Metal1 through the channel, beside the drops of
+core_xnor, and only b_n keeps a Metal2 strap. A Metal2 strap beside a drop of core_xnor couples the two
+along their whole length, and moving them apart took daxel_fa_1 from 12.75 fF (commit 65a1764, which kept
+those straps) to 11.59 fF. Each gate takes one
+pad, and a split gate one pad on each side. In daxel_fa_1 the holders and both carry pass gates are split,
+so that ci_n, co_n and a_n each fill a column and the carry stage shares its diffusion with the CI inverter
 and with the core.
 
 The generator's own check fails a recipe whose nets touch on a conducting layer, and the kit's DRC deck is
@@ -154,15 +158,15 @@ more than the total.
    |                  +--------+-------+----------+-----------+------+------+------+------+------+
    |                  | routed | 15.03 | 3.27     | 3.28      | 2.85 | 2.50 | 1.61 | 2.02 | 1.68 |
    |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | hand   | 12.75 | 3.08     | 4.32      | 2.05 | 1.83 | 1.16 | 1.15 | 1.61 |
+   |                  | hand   | 11.59 | 2.92     | 3.27      | 1.51 | 1.95 | 0.90 | 1.14 | 0.98 |
    +------------------+--------+-------+----------+-----------+------+------+------+------+------+
 
 Both cells still miss their wiring goals (6.0 and 10.0 fF), and the rows stand in signoff/pending. In
-daxel_fa_1 every named net but core_xnor carries less than in the routed layout. In daxel_xorxnor2_1
-core_xor falls by 1.3 fF while core_xnor, a_n and b_n rise by 0.24 to 0.42 fF, and the largest couplings of
-the cell are now among those three (b_n to core_xnor 0.49 fF, a_n to b_n 0.48 fF, a_n to core_xnor
-0.40 fF), whose Metal2 straps and drops stand side by side in the core. In daxel_fa_1 core_xnor runs 7.1 um on Metal2
-from the holders at the left to the core at the right and drops to seven terminals, and it lies over
-core_xor and b_n on P1 for about 3.7 um of that run. The cell has 17 pads (the three split gates take two
-each), of about 0.06 fF of poly each by the extraction's area and fringe values for poly, and its 14 gates
-each cross the 0.62 um channel.
+daxel_fa_1 every named net carries less than in the routed layout. Its largest couplings are now
+core_xnor and core_xor to the rails and well (0.72 and 0.64 fF) and core_xnor to core_xor (0.64 fF), where
+core_xor on P1 runs under core_xnor for about 5.9 um. In daxel_xorxnor2_1 core_xor falls by 1.3 fF while
+core_xnor, a_n and b_n rise by 0.24 to 0.42 fF, and the largest couplings of the cell are among those three
+(b_n to core_xnor 0.49 fF, a_n to b_n 0.48 fF, a_n to core_xnor 0.40 fF), whose Metal2 straps and drops
+stand side by side in the core. daxel_fa_1 has 17 pads (the three split gates take two each), of about
+0.06 fF of poly each by the extraction's area and fringe values for poly, and its 14 gates each cross the
+0.62 um channel.

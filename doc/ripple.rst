@@ -140,7 +140,7 @@ The ripple of every path is given in table 3, in ps.
    +--------------+-------------+---------------+-----------------+-----------------+-----------------+
 
 The tables of this section were made on the first layouts of daxel_fa_1 and daxel_xorxnor2_1 (commit
-37712b5). The hand-wired compact layouts give a ripple ratio of 1.466 to 1.707 (doc/datasheet.rst section 4). The worst
+37712b5). The hand-wired compact layouts give a ripple ratio of 1.351 to 1.564 (doc/datasheet.rst section 4). The worst
 ripple of each adder, the ratio and the ngspice run time of each corner are given in table 4.
 kit_rca8_abc is the faster kit adder at every corner, and its slowest path is CI to S7 on the rise.
 

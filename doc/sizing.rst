@@ -944,18 +944,19 @@ against those of the routed layouts (case base of table 21) and the flip of each
    +============================+=================+=================+=================+=================+
    | energy ratio, routed       | 0.954           | 0.962           | 0.969           | 0.942           |
    +----------------------------+-----------------+-----------------+-----------------+-----------------+
-   | energy ratio, hand-wired   | 0.926           | 0.933           | 0.941           | 0.915           |
+   | energy ratio, hand-wired   | 0.881           | 0.886           | 0.892           | 0.872           |
    +----------------------------+-----------------+-----------------+-----------------+-----------------+
    | ripple ratio, routed       | 1.546           | 1.666           | 1.791           | 1.460           |
    +----------------------------+-----------------+-----------------+-----------------+-----------------+
-   | ripple ratio, hand-wired   | 1.546           | 1.643           | 1.707           | 1.466           |
+   | ripple ratio, hand-wired   | 1.421           | 1.506           | 1.564           | 1.351           |
    +----------------------------+-----------------+-----------------+-----------------+-----------------+
 
-The flip, worst of 30 samples, falls from 532.1, 413.3 and 463.0 ps to 501.0, 400.2 and 450.4 ps for
+The flip, worst of 30 samples, falls from 532.1, 413.3 and 463.0 ps to 477.1, 373.3 and 426.9 ps for
 daxel_fa_1, and from 346.4, 262.2 and 311.6 ps to 311.9, 255.2 and 286.5 ps for daxel_xorxnor2_1 (at
-slow_1p08V_m40C, sf_1p08V_m40C and fs_1p08V_m40C). The energy ratio is still above the aim of 0.9,
-and the ripple barely moves, because the carry path (ci_n, co_n and their inverters) kept its devices
-and its wiring length.
+slow_1p08V_m40C, sf_1p08V_m40C and fs_1p08V_m40C). The energy ratio is now below the aim of 0.9 at every
+corner, by 0.8 to 2.8%, and the ripple ratio falls by 0.11 to 0.23. Most of both gains came with the last
+step of the wiring (doc/layout.rst section 2), which took the Metal2 straps of a_n, co_n and s_n away
+from the drops of core_xnor.
 
 The flip study was run once more on the extracted hand-wired layouts, with the command::
 
@@ -964,7 +965,7 @@ The flip study was run once more on the extracted hand-wired layouts, with the c
        "mfn_0.7=mfn*0.7" "wire0=wire*0" "core_wire0=wire*0@core_xor+core_xnor" \
        "inv_max_core0=inv_n*1.92,inv_p*1.77,wire*0@core_xor+core_xnor"
 
-which made 8 runs in 15 s on 8 cores. Table 23 gives the nominal flip of each case. Case inv_max takes
+which made 8 runs in 16 s on 8 cores. Table 23 gives the nominal flip of each case. Case inv_max takes
 the input inverters to 0.96/1.24 um, the widest single stripes that the rows allow. Case mfn_0.7 is left
 out of the table. The study floors every width at 0.30 um, so Mfn, already at 0.30 um, kept its width and
 the case repeated base to the last digit.
@@ -974,24 +975,23 @@ the case repeated base to the last digit.
    +---------------+------------------------------------------+------------------+------------+------------+
    | Case          | Edit                                     | daxel_xorxnor2_1 | daxel_fa_1 | daxel_fa_2 |
    +===============+==========================================+==================+============+============+
-   | base          | none                                     | 292.6            | 472.7      | 568.2      |
+   | base          | none                                     | 292.6            | 434.1      | 568.2      |
    +---------------+------------------------------------------+------------------+------------+------------+
-   | inv_row       | input inverters 0.77/1.05 um             | 225.4            | 411.4      | 543.5      |
+   | inv_row       | input inverters 0.77/1.05 um             | 225.4            | 364.1      | 543.5      |
    +---------------+------------------------------------------+------------------+------------+------------+
-   | inv_max       | input inverters 0.96/1.24 um             | 205.3            | 404.2      | 535.3      |
+   | inv_max       | input inverters 0.96/1.24 um             | 205.3            | 357.5      | 535.3      |
    +---------------+------------------------------------------+------------------+------------+------------+
-   | core_p_1.15   | pMOS core legs 0.805 um                  | 284.2            | 455.4      | 570.4      |
+   | core_p_1.15   | pMOS core legs 0.805 um                  | 284.2            | 418.9      | 570.4      |
    +---------------+------------------------------------------+------------------+------------+------------+
    | wire0         | no wiring capacitors                     | 177.4            | 254.4      | 282.4      |
    +---------------+------------------------------------------+------------------+------------+------------+
-   | core_wire0    | no wiring on core_xor and core_xnor      | 198.0            | 290.4      | 380.3      |
+   | core_wire0    | no wiring on core_xor and core_xnor      | 198.0            | 290.7      | 380.3      |
    +---------------+------------------------------------------+------------------+------------+------------+
-   | inv_max_core0 | inv_max and core_wire0                   | 139.8            | 238.0      | 333.3      |
+   | inv_max_core0 | inv_max and core_wire0                   | 139.8            | 237.6      | 333.3      |
    +---------------+------------------------------------------+------------------+------------+------------+
 
-daxel_fa_2 is still in its first layout. For daxel_fa_1 the widest input inverters gain 69 ps and then
-stop paying, while the wiring of the two core nodes alone costs 182 ps, so the flip row is closed by the
-core wiring first. The widths were kept, and the row stays open.
+daxel_fa_2 is still in its first layout. For daxel_fa_1 the widest input inverters gain 77 ps, most of it
+already at 0.77/1.05 um, and the wiring of the two core nodes costs 143 ps.
 
 The core and carry transmission gates were then swept together on the same netlists, and the widest
 input inverters combined with the widest core of that sweep, with the commands::
@@ -1005,7 +1005,7 @@ input inverters combined with the widest core of that sweep, with the commands::
        "inv_p9_core1.3=inv_n*1.38,inv_p*1.28,core_n*1.3,core_p*1.28" \
        "inv_max_core1.3=inv_n*1.92,inv_p*1.77,core_n*1.3,core_p*1.3"
 
-which made 6 and 12 runs in 16 s and 27 s on 8 cores. Table 24 gives the nominal flip of daxel_fa_1 for
+which made 6 and 12 runs in 14 s and 28 s on 8 cores. Table 24 gives the nominal flip of daxel_fa_1 for
 the cases that bound the sweep (the two other combinations fall between base and inv_max_core1.3).
 
 .. table:: Table 24. Transmission-gate sweep on the hand-wired daxel_fa_1 (nominal flip, ps)
@@ -1013,57 +1013,58 @@ the cases that bound the sweep (the two other combinations fall between base and
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
    | Case                | Edit                                      | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
    +=====================+===========================================+=================+===============+===============+
-   | base                | none                                      | 472.7           | 363.2         | 424.1         |
+   | base                | none                                      | 434.1           | 331.9         | 388.9         |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
-   | core_0.85           | core legs 0.34/0.595 um                   | 498.0           |               |               |
+   | core_0.85           | core legs 0.34/0.595 um                   | 456.1           |               |               |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
-   | core_1.15           | core legs 0.46/0.805 um                   | 456.4           |               |               |
+   | core_1.15           | core legs 0.46/0.805 um                   | 420.3           |               |               |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
-   | core_1.3            | core legs 0.52/0.91 um                    | 446.0           |               |               |
+   | core_1.3            | core legs 0.52/0.91 um                    | 411.9           |               |               |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
-   | carry_1.5           | carry legs 0.45/0.45 um                   | 489.4           |               |               |
+   | carry_1.5           | carry legs 0.45/0.45 um                   | 450.6           |               |               |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
-   | core_1.15_carry_1.5 | both                                      | 471.9           |               |               |
+   | core_1.15_carry_1.5 | both                                      | 435.6           |               |               |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
-   | inv_max_core1.3     | input inverters 0.96/1.24 um, core legs   | 406.8           | 292.8         | 350.9         |
+   | inv_max_core1.3     | input inverters 0.96/1.24 um, core legs   | 360.2           | 274.5         | 310.2         |
    |                     | 0.52/0.91 um                              |                 |               |               |
    +---------------------+-------------------------------------------+-----------------+---------------+---------------+
 
 Wider carry legs slow the core, as finding 20 of doc/design_review.rst predicts, so the carry gates stay
-at 0.30/0.30 um. The widest core and input inverters together still leave daxel_fa_1 at 407 ps nominal at
-slow_1p08V_m40C, and the worst of 30 samples lies some 6% above the nominal flip in sign-off, so no
-width that the rows allow meets the flip row while the core nodes carry their present wiring. Every such
-width would also load A, B and the core nodes' drivers and cost energy, which is still above the aim of
-0.9, so the committed widths were kept.
+at 0.30/0.30 um, and wider core legs add nothing once the input inverters are wide. In sign-off the worst
+of 30 samples of daxel_fa_1 lay 10% above its nominal flip at slow_1p08V_m40C (477.1 against 434.1 ps).
+At that margin the widest input inverters (357.5 ps nominal) would bring the flip to about 393 ps, inside
+the row by a few picoseconds. The widths were kept for now. Their energy has not been measured, the
+energy ratio clears its aim of 0.9 by only 0.8% at slow_1p08V_m40C, and the layout would have to move
+the pads of all three input inverters, which at 0.96/1.24 um leave no room on B1 or P2.
 
 The carry study of section 7.2 was run again on the sign-off run folders of the hand-wired layouts, with
-the command of that section and --jobs 8 (15 minutes on 8 cores). Table 25 gives the ratios of rca8_fa
-against kit_rca8_abc. Case base gives the sign-off figures of table 22.
+the command of that section and --jobs 6 (19 minutes on 6 cores beside other jobs). Table 25 gives the
+ratios of rca8_fa against kit_rca8_abc. Case base gives the sign-off figures of table 22.
 
 .. table:: Table 25. Carry inverters of the hand-wired daxel_fa_1 against the energy and ripple rows
 
    +--------------+--------+-----------------+-----------------+-----------------+-----------------+
    | Case         | Ratio  | typ_1p20V_25C   | slow_1p08V_125C | slow_1p08V_m40C | fast_1p32V_m40C |
    +==============+========+=================+=================+=================+=================+
-   | base         | energy | 0.926           | 0.933           | 0.941           | 0.915           |
+   | base         | energy | 0.881           | 0.886           | 0.892           | 0.872           |
    |              +--------+-----------------+-----------------+-----------------+-----------------+
-   |              | ripple | 1.546           | 1.643           | 1.707           | 1.466           |
+   |              | ripple | 1.421           | 1.506           | 1.564           | 1.351           |
    +--------------+--------+-----------------+-----------------+-----------------+-----------------+
-   | ci_1.5       | energy | 0.947           | 0.952           | 0.960           | 0.937           |
+   | ci_1.5       | energy | 0.903           | 0.907           | 0.912           | 0.895           |
    |              +--------+-----------------+-----------------+-----------------+-----------------+
-   |              | ripple | 1.514           | 1.601           | 1.676           | 1.434           |
+   |              | ripple | 1.398           | 1.475           | 1.544           | 1.327           |
    +--------------+--------+-----------------+-----------------+-----------------+-----------------+
-   | co_1.5       | energy | 0.937           | 0.943           | 0.952           | 0.924           |
+   | co_1.5       | energy | 0.888           | 0.893           | 0.899           | 0.880           |
    |              +--------+-----------------+-----------------+-----------------+-----------------+
-   |              | ripple | 1.422           | 1.523           | 1.640           | 1.360           |
+   |              | ripple | 1.307           | 1.381           | 1.479           | 1.255           |
    +--------------+--------+-----------------+-----------------+-----------------+-----------------+
-   | ci_co_1.5    | energy | 0.954           | 0.959           | 0.969           | 0.944           |
+   | ci_co_1.5    | energy | 0.908           | 0.912           | 0.918           | 0.899           |
    |              +--------+-----------------+-----------------+-----------------+-----------------+
-   |              | ripple | 1.367           | 1.443           | 1.554           | 1.312           |
+   |              | ripple | 1.262           | 1.325           | 1.403           | 1.214           |
    +--------------+--------+-----------------+-----------------+-----------------+-----------------+
 
-The wider CO inverter now buys 4 to 8% of ripple for about 1% of energy, and the wider CI inverter 2 to 3%
-for about 2%. The energy ratio is still above 0.9 at every corner, so no energy is spent on the ripple
-row. The committed carry inverters were kept, and the energy row keeps a margin of 5.9 to 8.5% below its
-limit of 1.0.
-
+The wider CO inverter buys 5 to 8% of ripple for under 1% of energy, and the wider CI inverter 1 to 2% for
+about 2.5%. With the CO inverter at 0.45/0.45 um the energy ratio would stay below 0.9 at every corner, but
+by only 0.001 at slow_1p08V_m40C, where the committed size keeps 0.008 of margin. The committed carry
+inverters were kept, so that the aim of 0.9 holds with that margin and the energy row of 1.0 with 10.8 to
+12.8% to spare. The case co_1.5 is the first step to take once the wiring of the core shrinks further.

@@ -12,8 +12,6 @@ PINS = {"A": "input", "B": "input", "CI": "input", "CO": "output", "S": "output"
 NETS = ["a_n", "b_n", "ci_n", "core_xor", "core_xnor", "co_n", "s_n"]
 X, XN = "core_xor", "core_xnor"
 
-CARRY = 2.25    # the Metal2 run of co_n, between the channel and HIGH
-
 # ------------------------------------------------------------------------------
 # Groups of shared diffusion
 # ------------------------------------------------------------------------------
@@ -26,7 +24,7 @@ GROUPS = [
     [D("S"), G("s_n", **OUT), D("VSS", pitch=0.37), G(XN, X, pitch=0.44, **MF), D(X, XN), G("CI", **PASS),
      D("s_n"), G("ci_n", **PASS), D(XN, X)],
     # output inverter CO, input inverter CI, carry pass stage, core, input inverters A and B
-    [D("CO"), G("co_n", **OUT), D("VSS", pitch=0.29), G("CI", pitch=0.29, **INV), D("ci_n"),
+    [D("CO"), G("co_n", **OUT), D("VSS", pitch=0.29), G("CI", pitch=0.44, **INV), D("ci_n"),
      G(X, XN, **PASS), D("co_n"), G(XN, X, pitch=0.42, **PASS), D("a_n", pitch=0.42),
      G("b_n", pitch=0.255, **TG), D(XN, X, pitch=0.255), G("a_n", pitch=0.255, **TG), D("b_n", pitch=0.255),
      G("A", **TG), D(X, XN), G("B", **TG), D("a_n"), G("A", **INV), D("VSS", pitch=0.37),
@@ -39,18 +37,19 @@ SITES = 24
 # ------------------------------------------------------------------------------
 # Routing, written by hand
 # ------------------------------------------------------------------------------
-# core_xor runs in Metal1 on the channel track and passes the inverters between the two groups
-# on P1; core_xnor runs in Metal2 on HIGH and drops to its contacts and pads, so the two cross
-# without a jog. Nets that join their rows where core_xor passes (s_n, co_n, a_n, b_n) do so
-# through Metal2 straps. CI and co_n leave their inverters in Metal2; B crosses the rail column
-# between its gates in Metal2 on P2.
+# core_xor runs in Metal1 on P1 from the holders to the core and takes the channel track only
+# to reach the nMOS rows; core_xnor runs in Metal2 on HIGH and drops to its contacts and pads, so
+# the two cross without a jog. The nets beside the drops of core_xnor join their rows in Metal1
+# through the channel, and only b_n, where core_xor crosses the core, needs a Metal2 strap. CI
+# runs in Metal2 below the rows and co_n at the channel level; B crosses the rail column between
+# its gates in Metal2 on P2.
 PADS = {
     "g0": {"np": [(0.90, "v")]},
     "g1": {"n": [(0.53, "h")], "p": [(2.80, "v")]},
     "g2": {"np": [(0.53, "h")]},
     "g3": {"np": [(0.90, "v")]},
     "g4": {"np": [(1.75, "v")]},
-    "g5": {"np": [(1.75, "v")]},
+    "g5": {"np": [(0.53, "h")]},
     "g6": {"n": [(0.90, "v")], "p": [(3.18, "h")]},
     "g7": {"n": [(0.90, "v")], "p": [(2.80, "v")]},
     "g8": {"np": [(3.18, "h")]},
@@ -66,11 +65,10 @@ WIRES = [
     Wire("S", "Metal1", [("d0", 1.29), ("d0", 2.21)]),
     Wire("CO", "Metal1", [("d5", 1.29), ("d5", 2.21)]),
     # core_xor
-    Wire(X, "Metal1", [("g1", 2.80), ("g1", 1.75), ("d4", 1.75), ("d4", 2.80), ("g6", 2.80), ("g6", 0.90)]),
-    Wire(X, "Metal1", [("d2", 1.75), ("d2", 1.29)]),
-    Wire(X, "Metal1", [("g6", 1.75), ("d12", 1.75), ("d12", 1.29)]),
-    Wire(X, "Metal1", [("g7", 1.75), ("g7", 2.80)]),
-    Wire(X, "Metal1", [("d10", 1.75), ("d10", 2.21)]),
+    Wire(X, "Metal1", [("d2", 1.29), ("d2", 1.75), ("g1", 1.75), ("g1", 2.80), ("d10", 2.80), ("d10", 1.75),
+                       ("d12", 1.75), ("d12", 1.29)]),
+    Wire(X, "Metal1", [("d4", 2.80), ("d4", 2.21)]),
+    Wire(X, "Metal1", [("g6", 2.80), ("g6", 0.90)]),
     # core_xnor
     Via(XN, ("g1", 0.53), "h"),
     Via(XN, ("d2", 2.21), "v"),
@@ -86,30 +84,24 @@ WIRES = [
     Wire(XN, "Metal2", [("g7", HIGH), ("g7", 0.90)]),
     Wire(XN, "Metal2", [("d10", HIGH), ("d10", 1.29)]),
     # s_n
-    Via("s_n", ("d3", 1.29), "h"),
-    Via("s_n", ("d3", 2.21), "h"),
-    Wire("s_n", "Metal2", [("d3", 1.29), ("d3", 2.21)]),
-    Wire("s_n", "Metal1", [("d3", 1.29), ("d3", 0.90), ("g0", 0.90)]),
+    Wire("s_n", "Metal1", [("d3", 2.21), ("d3", 0.90), ("g0", 0.90)]),
     # co_n
-    Via("co_n", ("d8", 1.29), "v"),
-    Via("co_n", ("d8", 2.21), "v"),
+    Via("co_n", ("d8", 1.75), "v"),
     Via("co_n", ("g4", 1.75), "v"),
-    Wire("co_n", "Metal2", [("d8", 1.29), ("d8", CARRY), ("g4", CARRY), ("g4", 1.75)]),
+    Wire("co_n", "Metal1", [("d8", 1.29), ("d8", 2.21)]),
+    Wire("co_n", "Metal2", [("g4", 1.75), ("d8", 1.75)]),
     # ci_n
     Wire("ci_n", "Metal1", [("d7", 2.21), ("d7", 0.90), ("g3", 0.90)]),
     # CI
-    Via("CI", ("g5", 1.75), "v"),
+    Via("CI", ("g5", 0.53), "h"),
     Via("CI", ("g2", 0.53), "h"),
-    Wire("CI", "Metal2", [("g5", 1.75), ("g5", 0.53), ("g2", 0.53)]),
+    Wire("CI", "Metal2", [("g5", 0.53), ("g2", 0.53)]),
     # a_n
-    Wire("a_n", "Metal1", [("d9", 1.29), ("d9", 0.90), ("d13", 0.90), ("d13", 2.21)]),
+    Wire("a_n", "Metal1", [("d9", 2.21), ("d9", 0.90), ("d13", 0.90), ("d13", 2.21)]),
     Wire("a_n", "Metal1", [("g9", 0.53), ("g9", 0.90)]),
-    Via("a_n", ("d9", 1.29), "v"),
-    Via("a_n", ("d9", 2.21), "v"),
-    Wire("a_n", "Metal2", [("d9", 1.29), ("d9", 2.21)]),
     # b_n
-    Wire("b_n", "Metal1", [("g8", 3.18), ("g8", 2.80), ("d15", 2.80), ("d15", 1.29)]),
-    Wire("b_n", "Metal1", [("d11", 2.21), ("d11", 2.80)]),
+    Wire("b_n", "Metal1", [("g8", 3.18), ("d11", 3.18), ("d11", 2.21)]),
+    Wire("b_n", "Metal1", [("d11", 2.80), ("d15", 2.80), ("d15", 1.29)]),
     Via("b_n", ("d11", 1.29), "h"),
     Via("b_n", ("d11", 2.21), "v"),
     Wire("b_n", "Metal2", [("d11", 1.29), ("d11", 2.21)]),
@@ -123,7 +115,7 @@ WIRES = [
 LABELS = [
     Label("A", ("g11", 0.53)),
     Label("B", ("g13", 1.75)),
-    Label("CI", ("g5", 1.75)),
+    Label("CI", ("g5", 0.53)),
     Label("CO", ("d5", "n")),
     Label("S", ("d0", "n")),
     Label(X, ("d12", 1.75)),

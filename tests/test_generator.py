@@ -145,15 +145,15 @@ def test_gate_without_width_fails():
         CellBuilder(recipe).build()
 
 
-ROUTED = [name for name in LIBRARY if hasattr(__import__(f"daxel.cells.{name}", fromlist=["NAME"]), "LEVELS")]
+COMPACT = [name for name in LIBRARY if hasattr(__import__(f"daxel.cells.{name}", fromlist=["NAME"]), "LEVELS")]
 
 
 @pytest.mark.parametrize("names", [
-    [name for name in LIBRARY if name not in ROUTED],
-    pytest.param(ROUTED, marks=pytest.mark.xfail(
-        strict=True, reason="the level router does not yet ask for a pin bar; several pins of the "
-                            "compact cells are a strap or a pad alone")),
-], ids=["planned", "routed"])
+    [name for name in LIBRARY if name not in COMPACT],
+    pytest.param(COMPACT, marks=pytest.mark.xfail(
+        strict=True, reason="the hand wiring gives a pin bar only to A and B of daxel_xorxnor2_1 and A "
+                            "of daxel_fa_1; the other pins are a strap or a pad alone")),
+], ids=["planned", "compact"])
 def test_signal_pins_cross_two_metal2_tracks(library, names):
     # a Via1 landing (0.29 um) must fit on the pin at two neighbouring Metal2 tracks (0.48 um pitch)
     import importlib

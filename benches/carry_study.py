@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# carry_study.py : carry inverter widths against the rca8 energy and ripple
+# carry_study.py : inverter widths against the rca8 energy and ripple
 # ------------------------------------------------------------------------------
 import argparse
 import os
@@ -22,7 +22,7 @@ CORNERS = {"typ_1p20V_25C": 1.20, "slow_1p08V_125C": 1.08, "slow_1p08V_m40C": 1.
 BENCHES = ("rca8_energy", "rca8_delay")
 
 # inverters of daxel_fa_1 by input and output net
-INVERTERS = {"ci": ("CI", "ci_n"), "co": ("co_n", "CO")}
+INVERTERS = {"a": ("A", "a_n"), "b": ("B", "b_n"), "ci": ("CI", "ci_n"), "co": ("co_n", "CO")}
 
 UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -41,7 +41,7 @@ def parse_case(text):
     for part in filter(None, body.split(",")):
         role, _, factor = part.partition("*")
         if role not in INVERTERS or not factor:
-            raise BenchError(f"case {text!r}: edit {part!r} is not ci*F or co*F")
+            raise BenchError(f"case {text!r}: edit {part!r} is not a*F, b*F, ci*F or co*F")
         edits.append((*INVERTERS[role], number(factor)))
     if not name:
         raise BenchError(f"case {text!r} has no name")
@@ -115,7 +115,7 @@ def run(case, edits, bench, corner, runs=RUNS, out=OUT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/carry_study.py")
-    parser.add_argument("cases", nargs="+", metavar="NAME=ci*F,co*F")
+    parser.add_argument("cases", nargs="+", metavar="NAME=a*F,b*F,ci*F,co*F")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     try:

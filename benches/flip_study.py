@@ -373,6 +373,7 @@ class Case:
     text: str
     schematic: bool = False
     widths: dict = field(default_factory=dict)
+    gates: dict = field(default_factory=dict)
     wiring: list = field(default_factory=list)
 
     @property
@@ -420,7 +421,13 @@ def parse_case(text):
         elif subject in ROLES:
             if subject in case.widths:
                 raise StudyError(f"case {name}: {subject} is scaled twice")
-            case.widths[subject] = factor_of(rest, name, term)
+            factor, at, gates = rest.partition("@")
+            if at:
+                nets = [net for net in gates.split("+") if net]
+                if not nets or len(nets) != len(gates.split("+")):
+                    raise StudyError(f"case {name}: '{term}' names no gate net after @")
+                case.gates[subject] = frozenset(nets)
+            case.widths[subject] = factor_of(factor, name, term)
         else:
             raise StudyError(f"case {name}: unknown role '{subject}' (roles: {', '.join(ROLES)})")
     return case
@@ -440,7 +447,8 @@ def apply_case(case, netlists):
     for cell, netlist in netlists.items():
         elements = []
         for element in netlist.elements:
-            if isinstance(element, Device) and element.role in case.widths:
+            if (isinstance(element, Device) and element.role in case.widths
+                    and element.nodes[1] in case.gates.get(element.role, (element.nodes[1],))):
                 element = scale_device(element, case.widths[element.role])
                 matched[element.role] += 1
                 widths[element.role].setdefault(cell, set()).add(element.value("w") * Decimal("1e6"))
@@ -452,7 +460,8 @@ def apply_case(case, netlists):
             elements.append(element)
         edited[cell] = replace(netlist, elements=elements)
 
-    idle = [role for role, count in matched.items() if not count]
+    idle = [role + (f"@{'+'.join(sorted(case.gates[role]))}" if role in case.gates else "")
+            for role, count in matched.items() if not count]
     if idle:
         raise StudyError(f"case {case.name}: no device has the role {', '.join(idle)}")
     idle = [wiring.text() for wiring, count in zip(case.wiring, hits) if not count]
@@ -671,7 +680,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="flip_study.py", description="Flip of the extracted cells with "
                                      "edited device widths and wiring, on the flip bench.")
     parser.add_argument("cases", nargs="*", metavar="NAME=EDIT,...",
-                        help=f"edits ROLE*FACTOR (roles {', '.join(ROLES)}), wire*FACTOR, wire*FACTOR@NET+NET, "
+                        help=f"edits ROLE*FACTOR or ROLE*FACTOR@GATE+GATE (roles {', '.join(ROLES)}), wire*FACTOR, wire*FACTOR@NET+NET, "
                              "wire*FACTOR@NET:NET, or schematic; NAME= alone runs the netlists as they are")
     parser.add_argument("--corners", help=f"corners of signoff/daxel.limits.toml, comma separated "
                                           f"(default {CORNER})")

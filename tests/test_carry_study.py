@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_carry_study.py : carry inverter width study on the rca8 run folders
+# test_carry_study.py : inverter width study on the rca8 run folders
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -46,6 +46,16 @@ def test_co_inverter_alone_is_scaled_and_the_other_adder_kept():
     assert devices(text, "daxel_fa_2")["X1"]["w"] == "0.6u"
 
 
+def test_input_inverter_scaled_and_core_gate_kept():
+    before = devices(CASE.read_text())
+    case = carry_study.parse_case("a=a*1.4")
+    after = devices(carry_study.edit_cells(CASE.read_text(), case[1]))
+    assert after["X7"]["w"] == "0.7u" and after["X8"]["w"] == "0.98u"
+    assert after["X9"] == before["X9"]
+    for name in ("X1", "X2", "X3", "X4"):
+        assert after[name] == before[name]
+
+
 def test_missing_inverter_fails():
     text = CASE.read_text().replace("X2 VDD CI ci_n VDD", "X2 VDD A ci_n VDD")
     with pytest.raises(BenchError, match="no nMOS and pMOS pair with gate CI"):
@@ -53,8 +63,8 @@ def test_missing_inverter_fails():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("ci=ci*1.5,xx*2", "is not ci\\*F or co\\*F"),
-    ("ci=ci*", "is not ci\\*F or co\\*F"),
+    ("ci=ci*1.5,xx*2", "is not a\\*F, b\\*F, ci\\*F or co\\*F"),
+    ("ci=ci*", "is not a\\*F, b\\*F, ci\\*F or co\\*F"),
     ("=co*1.5", "has no name"),
     ("ci=ci*1.5x", "is not a number"),
 ])

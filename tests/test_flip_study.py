@@ -194,6 +194,37 @@ def test_smallest_factors_pass():
     assert flip_study.parse_case("c=wire*0").wiring[0].factor == 0
 
 
+def device_widths(edited):
+    return {element.name: element.value("w") * Decimal("1e6") for element in edited.elements
+            if isinstance(element, flip_study.Device)}
+
+
+def test_role_on_named_gates():
+    case = flip_study.parse_case("a=inv_n*2@A")
+    assert case.gates == {"inv_n": frozenset({"A"})}
+    edited, _ = flip_study.apply_case(case, {"daxel_fa_1": netlist()})
+    widths = device_widths(edited["daxel_fa_1"])
+    assert widths["X0"] == Decimal("1.2") and widths["X2"] == Decimal("0.45")
+
+    # both gates, in either order, and the role alone for every gate
+    for text in ("ab=inv_n*2@A+B", "ba=inv_n*2@B+A", "all=inv_n*2"):
+        edited, _ = flip_study.apply_case(flip_study.parse_case(text), {"daxel_fa_1": netlist()})
+        widths = device_widths(edited["daxel_fa_1"])
+        assert widths["X0"] == Decimal("1.2") and widths["X2"] == Decimal("0.9")
+
+
+@pytest.mark.parametrize("text", ["c=inv_n*2@", "c=inv_n*2@A+", "c=inv_n*2@+B", "c=inv_n*@A"])
+def test_bad_gate_qualifier_fails(text):
+    with pytest.raises(StudyError):
+        flip_study.parse_case(text)
+
+
+def test_role_on_unknown_gate_fails():
+    case = flip_study.parse_case("c=inv_p*2@B")
+    with pytest.raises(StudyError, match="no device has the role inv_p@B"):
+        flip_study.apply_case(case, {"daxel_fa_1": netlist()})
+
+
 def test_unknown_net_fails():
     case = flip_study.parse_case("c=wire*0@core_xor:cin")
     with pytest.raises(StudyError, match="no netlist has the net cin"):

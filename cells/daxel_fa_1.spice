@@ -5,10 +5,10 @@
 .subckt daxel_fa_1 A B CI CO S VDD VSS
 
 * input inverters
-XMNA   a_n       A         VSS       VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XMPA   a_n       A         VDD       VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
-XMNB   b_n       B         VSS       VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XMPB   b_n       B         VDD       VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
+XMNA   a_n       A         VSS       VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
+XMPA   a_n       A         VDD       VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+XMNB   b_n       B         VSS       VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMPB   b_n       B         VDD       VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 XMNC   ci_n      CI        VSS       VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XMPC   ci_n      CI        VDD       VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
 

@@ -24,3 +24,8 @@ TG = dict(wn=0.40, wp=0.70)
 MF = dict(wn=0.30, wp=0.50)
 PASS = dict(wn=0.30, wp=0.30)
 OUT = dict(wn=0.30, wp=0.30)
+
+# Input inverters of daxel_fa_1, widened for the flip row and trimmed to the energy row. A takes
+# its pad on B1, which limits its nMOS to 0.69 um, and B takes its pad in the channel.
+INV_A = dict(wn=0.62, wp=0.90)
+INV_B = dict(wn=0.72, wp=0.90)

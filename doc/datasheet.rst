@@ -11,14 +11,15 @@ each output is full swing.
 1. Cells
 --------
 
-The cells built so far are listed in table 1. The areas are those of `signoff run signoff/daxel.toml`.
+The cells built so far are listed in table 1. The areas are those of `signoff run signoff/daxel.toml` on commit
+1b4ad14.
 
 .. table:: Table 1. Cells
 
    +------------------+---------------------------------+-----------------------+-------------+------------+
    | Cell             | Function                        | Ports                 | Transistors | Area (um2) |
    +==================+=================================+=======================+=============+============+
-   | daxel_xorxnor2_1 | X = A ^ B, XN = !(A ^ B)        | A B X XN VDD VSS      | 18          | 29.030     |
+   | daxel_xorxnor2_1 | X = A ^ B, XN = !(A ^ B)        | A B X XN VDD VSS      | 18          | 27.216     |
    +------------------+---------------------------------+-----------------------+-------------+------------+
    | daxel_fa_1       | S = A ^ B ^ CI,                 | A B CI CO S VDD VSS   | 28          | 43.546     |
    |                  | CO = AB + CI (A ^ B)            |                       |             |            |
@@ -32,9 +33,9 @@ The cells built so far are listed in table 1. The areas are those of `signoff ru
    +------------------+---------------------------------+-----------------------+-------------+------------+
 
 The device widths, and the schematic sweep that chose them, are given in doc/sizing.rst.
-daxel_xorxnor2_1 and daxel_fa_1 are drawn in the compact layout style of doc/layout.rst and wired by hand, with
-narrower input inverters and pMOS core legs (doc/sizing.rst section 7), and the other three cells keep their first
-layouts.
+daxel_xorxnor2_1 and daxel_fa_1 are drawn in the compact layout style of doc/layout.rst and wired by hand. Both take
+narrower pMOS core legs, daxel_xorxnor2_1 narrower input inverters, and daxel_fa_1 wider A and B inverters
+(doc/sizing.rst section 7). The other three cells keep their first layouts.
 
 -----------
 2. Circuits
@@ -65,26 +66,30 @@ core_xnor, core_xor, co_n or s_n.
 -------------------------
 
 The figures below come from the swing and flip benches on the extracted layouts, in run
-`signoff run signoff/daxel.toml` of the hand-wired compact layouts (eight cores, 2026-12-21). The swing is the worst
-difference between a node's high and low levels, read 2 ns after each input change over every input state
-entered from every other, in percent of VDD. The flip is the time from an input edge until core_xor and
-core_xnor, and s_n where a holder carries it, settle within 10% of VDD of their rails. The flip bench walks the
-same states as the swing bench, each held for 1 ns, and a node that is still outside its band at the end of a
-state counts as a miss. The worst of 30 mismatch samples is given in table 2, with the routed compact layouts (run `signoff run
-signoff/daxel.toml` on commit 5668821) and the first layouts beside it.
+`signoff run signoff/daxel.toml` on commit 1b4ad14 (eight cores, 2026-12-21). The swing is the worst difference
+between a node's high and low levels, read 2 ns after each input change over every input state entered from every
+other, in percent of VDD. The flip is the time from an input edge until core_xor and core_xnor, and s_n where a
+holder carries it, settle within 10% of VDD of their rails. The flip bench walks the same states as the swing
+bench, each held for 1 ns, and a node that is still outside its band at the end of a state counts as a miss. The
+worst of 30 mismatch samples is given in table 2, beside the first hand-wired layouts (commit 52e8783), the routed
+compact layouts (commit 5668821) and the first layouts.
 
 .. table:: Table 2. Worst flip (ps) over 30 samples, limit 400 ps
 
    +------------------+---------+-----------------+---------------+---------------+
    | Cell             | Layout  | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
    +==================+=========+=================+===============+===============+
-   | daxel_xorxnor2_1 | hand    | 311.9           | 255.2         | 286.5         |
+   | daxel_xorxnor2_1 | redrawn | 281.5           | 228.4         | 260.2         |
+   |                  +---------+-----------------+---------------+---------------+
+   |                  | hand    | 311.9           | 255.2         | 286.5         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | routed  | 346.4           | 262.2         | 311.6         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | first   | 415.0           | 341.8         | 370.5         |
    +------------------+---------+-----------------+---------------+---------------+
-   | daxel_fa_1       | hand    | 477.1           | 373.3         | 426.9         |
+   | daxel_fa_1       | redrawn | 384.4           | 306.0         | 337.0         |
+   |                  +---------+-----------------+---------------+---------------+
+   |                  | hand    | 477.1           | 373.3         | 426.9         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | routed  | 532.1           | 413.3         | 463.0         |
    |                  +---------+-----------------+---------------+---------------+
@@ -98,54 +103,57 @@ signoff/daxel.toml` on commit 5668821) and the first layouts beside it.
    +------------------+---------+-----------------+---------------+---------------+
 
 Every cell keeps a swing of at least 99.999% on its core nodes and 100% on its outputs at all six corners.
-daxel_xorxnor2_1 holds the flip limit at all three corners. daxel_fa_1 is 78 to 103 ps faster than in its first
-layout and holds the limit at sf_1p08V_m40C, but misses at the other two, and the flip row stands open in
-signoff/pending. Without its wiring capacitors the extracted daxel_fa_1 settles in 254 ps at slow_1p08V_m40C,
-and without those of core_xor and core_xnor alone in 291 ps (doc/sizing.rst section 7.3), so the miss is still
-the wiring, 11.59 fF against the goal of 10.0 fF.
+daxel_xorxnor2_1 and daxel_fa_1 hold the flip limit at all three corners, daxel_fa_1 by 15.6 ps at
+slow_1p08V_m40C. Its A and B inverters were widened to 0.62/0.90 and 0.72/0.90 um for it (doc/sizing.rst section
+7.4), and its wiring fell from 11.59 to 10.96 fF. The flip row stays open in signoff/pending because daxel_fa_2,
+daxel_ha_1 and daxel_maj3_1, in their first layouts, still miss it.
 
 ---------
 4. Status
 ---------
 
-The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.872 to 0.892 times that
-of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.35 to 1.56 times, at the four library
-corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` of the hand-wired
-layouts). The routed compact layouts gave 0.942 to 0.969 and 1.46 to 1.79, the first layouts 1.149 to 1.188 and
-1.75 to 2.21. Table 3 gives the figures at each corner.
+The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.868 to 0.891 times that
+of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.33 to 1.54 times, at the four library
+corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` on commit
+1b4ad14). The first hand-wired layouts gave 0.872 to 0.892 and 1.35 to 1.56, the routed compact layouts 0.942 to
+0.969 and 1.46 to 1.79, and the first layouts 1.149 to 1.188 and 1.75 to 2.21. Table 3 gives the figures at each
+corner.
 
 .. table:: Table 3. rca8_fa against kit_rca8_abc
 
    +-----------------+-------------------+--------------+-------------------+--------------+
    | Corner          | Energy (fJ)       | Energy ratio | Ripple (ps)       | Ripple ratio |
    +=================+===================+==============+===================+==============+
-   | typ_1p20V_25C   | 206.8             | 0.881        | 1239.9            | 1.421        |
+   | typ_1p20V_25C   | 206.4             | 0.879        | 1221.2            | 1.400        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | slow_1p08V_125C | 166.2             | 0.886        | 2063.9            | 1.506        |
+   | slow_1p08V_125C | 165.8             | 0.884        | 2030.8            | 1.482        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | slow_1p08V_m40C | 162.6             | 0.892        | 2168.5            | 1.564        |
+   | slow_1p08V_m40C | 162.6             | 0.891        | 2128.8            | 1.535        |
    +-----------------+-------------------+--------------+-------------------+--------------+
-   | fast_1p32V_m40C | 253.9             | 0.872        | 783.3             | 1.351        |
+   | fast_1p32V_m40C | 252.8             | 0.868        | 771.2             | 1.331        |
    +-----------------+-------------------+--------------+-------------------+--------------+
 
-The energy row (at most 1.0) is met, and so is the ratio of 0.9 or less set for the compact layouts, by 0.008 at
-slow_1p08V_m40C. The ripple stays above the 1.2 to 1.4 that the Daxel architecture (section 4.4) expects before
-the alternating-carry cell. The open items of the cells are listed in table 4. Liberty, Verilog and the routed
-block follow in later steps.
+The energy row (at most 1.0) is met, and so is the ratio of 0.9 or less set for the compact layouts, by 0.009 at
+slow_1p08V_m40C. Inverters A and B were widened only as far as that aim allows (doc/sizing.rst section 7.4). The ripple stays above the 1.2 to 1.4 that the Daxel architecture (section
+4.4) expects before the alternating-carry cell. The adder of daxel_ha_1, daxel_xorxnor2_1 and daxel_maj3_1
+(rca8_hx) takes 1.645 to 1.662 times the energy of kit_rca8_abc (1.715 to 1.733 before the redraw of
+daxel_xorxnor2_1), because daxel_ha_1 and daxel_maj3_1 keep their first layouts. The open items of the cells are
+listed in table 4. Liberty, Verilog and the routed block follow in later steps.
 
 .. table:: Table 4. Open items
 
    +----------------------------------+------------------------------------------------------------------+
    | Item                             | State                                                            |
    +==================================+==================================================================+
-   | flip row                         | missed by daxel_fa_1 (477 and 427 ps at slow_1p08V_m40C and      |
-   |                                  | fs_1p08V_m40C) and, at slow_1p08V_m40C at least, by the three    |
-   |                                  | cells in their first layouts, against 400 ps                     |
+   | flip row                         | missed at slow_1p08V_m40C by daxel_fa_2 (594.5 ps), daxel_ha_1   |
+   |                                  | (472.2 ps) and daxel_maj3_1 (434.0 ps) in their first layouts,   |
+   |                                  | against 400 ps; daxel_xorxnor2_1 and daxel_fa_1 meet it          |
    +----------------------------------+------------------------------------------------------------------+
-   | wiring goals                     | missed by all five cells, 7.40 to 19.96 fF against 6.0 to        |
-   |                                  | 10.0 fF                                                          |
+   | wiring goals                     | missed by all five cells: daxel_xorxnor2_1 6.04 fF and           |
+   |                                  | daxel_fa_1 10.96 fF against 6.0 and 10.0 fF, the three first-    |
+   |                                  | style cells 14.56 to 19.96 fF                                    |
    +----------------------------------+------------------------------------------------------------------+
-   | ripple row (stretch)             | missed, 1.351 to 1.564 against 1.0                               |
+   | ripple row (stretch)             | missed, 1.331 to 1.535 against 1.0                               |
    +----------------------------------+------------------------------------------------------------------+
    | Liberty, Verilog, routed block   | not built yet                                                    |
    +----------------------------------+------------------------------------------------------------------+

@@ -249,11 +249,15 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
    | 1    | Rule table, generator, daxel_xorxnor2_1 and daxel_fa_1 through layout, LEF, extraction and the drawn |
    |      | checks, with CI                                                                                      |
    +------+------------------------------------------------------------------------------------------------------+
-   | 2    | daxel_fa_2, daxel_ha_1 and daxel_maj3_1, the swing and flip benches, and the Mfn faults              |
+   | 2    | daxel_fa_2, daxel_ha_1 and daxel_maj3_1, the swing and flip benches, and the Mfn faults;             |
+   |      | rca8_energy, rca8_delay and the report on abutted extracted cells; daxel_xorxnor2_1 and              |
+   |      | daxel_fa_1 redrawn to their wiring goals                                                             |
    +------+------------------------------------------------------------------------------------------------------+
    | 3    | Characterisation and Liberty at the four library corners, Verilog, and the models checks             |
    +------+------------------------------------------------------------------------------------------------------+
-   | 4    | Routed block with both adder forms and both kit references, rca8_energy, rca8_delay and the report   |
+   | 4    | Routed block with both adder forms and both kit references, its wiring in the rca8 benches, the      |
+   |      | techmap; then daxel_fa_2, daxel_ha_1 and daxel_maj3_1 redrawn, and every cell that still misses the  |
+   |      | flip row or its wiring goal redrawn or resized                                                       |
    +------+------------------------------------------------------------------------------------------------------+
    | 5    | Study cells and doc/study.rst                                                                        |
    +------+------------------------------------------------------------------------------------------------------+
@@ -263,9 +267,10 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
    +------+------------------------------------------------------------------------------------------------------+
 
 The coverage of each finding is given in table 4. Finding 7 is held in full by the checks of table
-2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 now meets (43.5 um2, 24 sites, in run
-`signoff run signoff/daxel.toml` of the hand-wired layouts, doc/layout.rst section 4). The flip bench now measures findings 14 and 16
-after extraction, and the row misses its limit, so both stay open. .ci/run covers the budget of
+2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 meets (43.5 um2, 24 sites, in run
+`signoff run signoff/daxel.toml` on commit 1b4ad14, doc/layout.rst section 4). The flip bench measures findings
+14 and 16 after extraction. daxel_xorxnor2_1 and daxel_fa_1 now hold the limit, but the three cells in their first
+layouts miss it, so both findings stay open. .ci/run covers the budget of
 finding 4 only for the steps that exist. The rca8_energy and rca8_delay benches now measure
 findings 5, 10, 11 and 13 on abutted extracted cells (doc/energy.rst, doc/ripple.rst). The energy
 row missed on the first layouts (1.149 to 1.188) and is met on the compact layouts (0.872 to 0.892 hand-wired),
@@ -312,15 +317,15 @@ of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan
    | 13  | tests/test_rca8_delay   | The OpenSTA path of the same edge, once    | 3    | daxel:liberty                  |
    |     | .py (eight carries)     | Liberty exists                             |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 14  | flip bench (not met)    | daxel_fa_1 flips in 477 ps against 400 ps  | 2, 5 | daxel:spec:xor_flip,           |
-   |     |                         | in its compact layout; study_fa10 in the   |      | release:cell:study_fa10        |
-   |     |                         | study                                      |      |                                |
+   | 14  | flip bench (not met)    | daxel_fa_2, daxel_ha_1 and daxel_maj3_1    | 4, 5 | daxel:spec:xor_flip,           |
+   |     |                         | miss 400 ps in their first layouts (594,   |      | release:cell:study_fa10        |
+   |     |                         | 472 and 434 ps); study_fa10 in the study   |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 15  | none yet                | study_fa10b and its flip row in the study  | 5    | release:cell:study_fa10b,      |
    |     |                         |                                            |      | release:bench:study            |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 16  | flip bench (not met)    | the sum node settles late with the rest of | 2    | daxel:spec:xor_flip            |
-   |     |                         | the flip                                   |      |                                |
+   | 16  | flip bench (not met)    | the sum node settles late with the rest of | 4    | daxel:spec:xor_flip            |
+   |     |                         | the flip in the three first-style cells    |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
    | 17  | lvs, swing bench, fault | nothing                                    |      |                                |
    |     | mfn_cut_swing           |                                            |      |                                |
@@ -328,7 +333,7 @@ of one daxel_fa_1, rise and fall apart, in place of the OpenSTA path of the plan
    | 18  | none yet                | signoff run signoff/study.toml with the    | 5    | release:bench:study,           |
    |     |                         | study flip bench                           |      | release:cell:study_fa10        |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
-   | 19  | daxel_fa_1.area_um2     | A layout of at most 25 sites               | 1    | daxel:goals:daxel_fa_1.area_um2|
+   | 19  | daxel_fa_1.area_um2     | nothing; 24 sites                          |      |                                |
    +-----+-------------------------+--------------------------------------------+------+--------------------------------+
 
 doc/datasheet.rst (section 2.1) now states the four completing devices of the delivered core and why. The
@@ -378,7 +383,8 @@ signoff/pending as review:energy_split, and nothing has been simulated for it ye
 The first five layouts passed the drawn checks but carried about twice the wiring of comparable kit
 cells, so the plan gained wiring goals and the compact layout style. A review of that change found the
 faults in table 6 (Daxel design review, section 4). daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style (doc/layout.rst),
-wired by hand on rows at the well rules, and the figures quoted below come from run `signoff run signoff/daxel.toml` of those layouts.
+wired by hand on rows at the well rules, and the figures quoted below come from run `signoff run signoff/daxel.toml` on
+commit 1b4ad14.
 
 .. table:: Table 6. Findings of the review of the wiring change
 
@@ -401,6 +407,65 @@ wired by hand on rows at the well rules, and the figures quoted below come from 
    +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
    | 23  | Two-finger input         | medium   | Each input inverter is one stripe,  | SITES check of the generator        |
    |     | inverters do not fit 25  |          | and a recipe's width is checked     | (tests/test_generator.py); flip     |
-   |     | sites                    |          | against its SITES before drawing.   | study of doc/sizing.rst section 7   |
+   |     | sites                    |          | against its SITES before drawing.   | study of doc/sizing.rst sections    |
+   |     |                          |          |                                     | 7.3 and 7.4                         |
    +-----+--------------------------+----------+-------------------------------------+-------------------------------------+
 
+----------------------------------------------
+4. Review of the routed block and work order
+----------------------------------------------
+
+The plan's routed block, the SPEF wiring of the benches and the techmap for users were written out in
+full, and the order of work was changed so that characterisation and the block come before the redraw of
+the three first-style cells (Daxel design review, section 5). The findings of that review are listed in
+table 7.
+
+.. table:: Table 7. Findings of the review of the routed block and the order of work
+
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+   | No. | Title                    | Severity | Fix                                  | Covered by                           |
+   +=====+==========================+==========+======================================+======================================+
+   | 24  | SPEF net named after a   | high     | The SPEF reader keys each bench net  | not built; release:block:adders      |
+   |     | port is not the net that |          | by the adder instance pins it        | (plan step 4)                        |
+   |     | reaches the adder        |          | connects and fails on a pin in no    |                                      |
+   |     |                          |          | net or in two, or on a net that      |                                      |
+   |     |                          |          | reaches another adder or more than   |                                      |
+   |     |                          |          | one port buffer.                     |                                      |
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+   | 25  | daxel_fa_1 still misses  | high     | Every cell that still misses the     | flip bench and rca8_energy in run    |
+   |     | the flip row after the   |          | flip row or its wiring goal is       | `signoff run signoff/daxel.toml` on  |
+   |     | reordered step 4         |          | redrawn or resized, and each change  | commit 1b4ad14; doc/sizing.rst       |
+   |     |                          |          | of widths is run on the flip bench   | section 7.4                          |
+   |     |                          |          | and on rca8_energy at the four       |                                      |
+   |     |                          |          | library corners before it is kept.   |                                      |
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+   | 26  | The techmap test passes  | medium   | The map covers $fa alone, and the    | not built;                           |
+   |     | when the map maps        |          | test counts eight daxel_fa_1 chained | release:fault:daxel_map_cell_type    |
+   |     | nothing                  |          | CO to CI with no XOR or majority     | (plan step 4)                        |
+   |     |                          |          | gate left. A planted patch that      |                                      |
+   |     |                          |          | misspells the cell type must fail    |                                      |
+   |     |                          |          | it.                                  |                                      |
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+   | 27  | dont_touch on instances  | medium   | A hook before the floorplan sets     | not built; release:block:adders      |
+   |     | does not keep the        |          | dont_touch on every leaf instance    | (plan step 4)                        |
+   |     | resizer out of an adder  |          | and internal net of each adder by    |                                      |
+   |     |                          |          | flattened name and checks the        |                                      |
+   |     |                          |          | counts, and a test compares each     |                                      |
+   |     |                          |          | routed adder with its source.        |                                      |
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+   | 28  | The CI budget cannot     | medium   | Each bench is timed on two cores     | .ci/run prints each step's time; the |
+   |     | hold the study run       |          | before it lands. The levers are the  | study run is not built               |
+   |     |                          |          | energy decks' time step, second      | (release:bench:study)                |
+   |     |                          |          | methods that reuse the sign-off run  |                                      |
+   |     |                          |          | folder, and then the Liberty grid.   |                                      |
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+   | 29  | The router cannot reach  | high     | Every pin offers a Via1 landing with | expected failure of the pin-bar test |
+   |     | the cells' pins          |          | its enclosure on at least two Metal2 | in tests/test_generator.py; sign-off |
+   |     |                          |          | tracks of the platform, and a net's  | routed once the block exists (plan   |
+   |     |                          |          | own Metal2 belongs to its pin.       | step 4)                              |
+   +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
+
+Finding 25 is met for daxel_fa_1. With its A and B inverters at 0.62/0.90 and 0.72/0.90 um and its wiring at
+10.96 fF it settles in 384.4, 306.0 and 337.0 ps (worst of 30 samples at slow_1p08V_m40C, sf_1p08V_m40C and
+fs_1p08V_m40C), and the energy ratio of rca8_fa stays at 0.868 to 0.891. Both rows were run together for each
+change of widths, as the finding asks. The flip row itself stays open for daxel_fa_2, daxel_ha_1 and daxel_maj3_1.

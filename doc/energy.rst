@@ -94,7 +94,7 @@ when any of the checks below fails:
 ----------
 
 The figures of table 3 are those of the first layouts of daxel_fa_1 and daxel_xorxnor2_1 (commit 37712b5).
-The hand-wired compact layouts give 0.872 to 0.892 for rca8_fa over kit_rca8_abc (doc/datasheet.rst section 4), and the
+The redrawn compact layouts give 0.868 to 0.891 for rca8_fa over kit_rca8_abc (doc/datasheet.rst section 4), and the
 test of section 5 runs on whatever layouts the preceding sign-off run extracted. The figures of table 3
 were made on that change's tree of 2026-12-20 by the command below, with
 OMP_NUM_THREADS=1, on a machine shared with other jobs. The run time is the wall time of one

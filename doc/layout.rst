@@ -56,8 +56,9 @@ holders and the output inverters take their pads.
 
 The gates sit 0.38 um from their contact columns (PITCH in daxel/cells/compact.py), which leaves 0.22 um
 between a contact strip and a Metal1 of another net on the gate column, and 0.195 um to a Via1 landing. The
-recipes move single gates from that default. The gates of a_n and b_n in the core, whose pads lie outside
-the rows, sit at the contacted minimum of 0.255 um. A gate beside a rail column sits 0.29 um from it where
+recipes move single gates from that default. In daxel_fa_1 the gates of a_n and b_n in the core, whose pads
+lie outside the rows, sit at the contacted minimum of 0.255 um, and the pitches of daxel_xorxnor2_1 (0.255
+to 0.42 um) are those that gave the least extracted wiring in trials at 15 sites. A gate beside a rail column sits 0.29 um from it where
 its pad is in the channel (Gat.d from its end cap to the source that reaches the rail) and 0.37 um where
 its pad lies outside the rows (Cnt.e). No gate sits more than 0.445 um from a diffusion column it shares,
 or its Activ (Act.c past the gate) would not reach the column's strip.
@@ -66,19 +67,34 @@ or its Activ (Act.c past the gate) would not reach the column's strip.
 2. Compact wiring
 -----------------
 
-The wiring of both compact cells is written by hand in their recipes, on the levels of table 1. core_xor
-runs in Metal1 and core_xnor in Metal2 on its track at 2.75 um, from which it drops to each contact and
-pad. The two core nodes therefore cross wherever they must without a jog, and core_xor needs no Via1 at
-all. In daxel_xorxnor2_1 core_xor runs on the channel track, and a_n and b_n join their rows through
-Metal2 straps between two Via1 on their strips where it passes. In daxel_fa_1 core_xor runs on P1 from the
-holders across the sum and carry stages to the core and takes the channel track only to reach its nMOS
-contacts, so s_n, co_n and a_n join their rows in Metal1 through the channel, beside the drops of
-core_xnor, and only b_n keeps a Metal2 strap. A Metal2 strap beside a drop of core_xnor couples the two
-along their whole length, and moving them apart took daxel_fa_1 from 12.75 fF (commit 65a1764, which kept
-those straps) to 11.59 fF. Each gate takes one
-pad, and a split gate one pad on each side. In daxel_fa_1 the holders and both carry pass gates are split,
-so that ci_n, co_n and a_n each fill a column and the carry stage shares its diffusion with the CI inverter
-and with the core.
+The wiring of both compact cells is written by hand in their recipes, on the levels of table 1, and each
+level, pad height and drop was placed where the extraction gave the least capacitance. Most of a cell's
+wiring capacitance is the capacitance of each wire to the substrate and the well, which grows with its
+length, and the coupling of wires that face each other at the minimum spacing. Pads therefore sit as
+close to their rows as Cnt.e allows, drops stand aside from the columns they pass, and the Metal2 of one
+core node is kept off the Metal1 of the other. Each gate takes at most one pad, and a split gate one
+pad on each side, unless poly joins it to a gate of its own net.
+
+In daxel_xorxnor2_1 (15 sites) the core starts on b_n, which it shares with input inverter B, and its A
+gate sits one column from inverter A. core_xor runs in Metal1 on the channel track from the holders to
+the core. Its gates take no pad of their own, because a poly strap in the upper half of the channel
+joins the gate of the XN inverter to the pMOS holder gate, and one pad at the holder column ties that
+poly to the track. core_xnor runs in Metal2 on its track at 2.75 um from the gate of the X inverter to
+the core and drops to each terminal. b_n runs on P1, and a_n in Metal2 at 0.72 um below the nMOS row,
+which leaves B2 to the Metal1 bars of the pins A and B. The two A gates are joined in poly across the
+channel. A Via1 on a lone nMOS strip of the core lands on Metal1 0.28 um wide that reaches up to M1.b
+below the channel track, which meets M1.d with less metal than a landing turned along the row.
+
+daxel_fa_1 (24 sites) keeps the column order of its first hand-wired layout. core_xor runs in Metal1 at
+2.70 um from the holders across the sum and carry stages to the core and takes the channel track only to
+reach its nMOS contacts. core_xnor runs in Metal2 on the channel track across the holders and the sum
+stage and at 2.80 um over the carry stage to the core, so the two core nodes overlap by 0.085 um where
+core_xnor lay over core_xor for 5.9 um before. ci_n climbs to its nMOS strip on the gate column of the
+CI inverter. The two A gates are joined in poly below the nMOS row. B takes both pads in the channel and
+crosses the rail column there in Metal2. CI runs in Metal2 below the rows and co_n on the channel track,
+and b_n keeps a Metal2 strap where core_xor crosses the core. The holders and both carry pass gates are
+split, so that ci_n, co_n and a_n each fill a column and the carry stage shares its diffusion with the CI
+inverter and with the core.
 
 The generator's own check fails a recipe whose nets touch on a conducting layer, and the kit's DRC deck is
 the judge of every spacing (`signoff run signoff/daxel.toml`, check drc).
@@ -109,28 +125,30 @@ column. Their wiring is written by the channel planner, daxel/layout/plan.py, wi
 4. Cell sizes
 -------------
 
-The sizes of the cells in the sign-off run of the hand-wired layouts are listed in table 2, beside those of
-the routed compact layouts and of the first layouts.
+The sizes of the cells in the sign-off run of the present layouts (`signoff run signoff/daxel.toml` on
+commit 1b4ad14) are listed in table 2, beside those of the first hand-wired layouts (commit 52e8783), of the
+routed compact layouts and of the first layouts.
 
 .. table:: Table 2. Cell sizes
 
-   +------------------+-------------+-------+-------------+-------------------+-------------------+
-   | Cell             | Width (um)  | Sites | Area (um2)  | Routed compact    | First layout      |
-   +==================+=============+=======+=============+===================+===================+
-   | daxel_xorxnor2_1 | 7.68        | 16    | 29.030      | 18 sites, 32.659  | 19 sites, 34.474  |
-   +------------------+-------------+-------+-------------+-------------------+-------------------+
-   | daxel_fa_1       | 11.52       | 24    | 43.546      | 27 sites, 48.989  | 29 sites, 52.618  |
-   +------------------+-------------+-------+-------------+-------------------+-------------------+
-   | daxel_fa_2       | 13.92       | 29    | 52.618      |                   |                   |
-   +------------------+-------------+-------+-------------+-------------------+-------------------+
-   | daxel_ha_1       | 11.04       | 23    | 41.731      |                   |                   |
-   +------------------+-------------+-------+-------------+-------------------+-------------------+
-   | daxel_maj3_1     | 11.52       | 24    | 43.546      |                   |                   |
-   +------------------+-------------+-------+-------------+-------------------+-------------------+
+   +------------------+------------+-------+------------+-------------------+-------------------+-------------------+
+   | Cell             | Width (um) | Sites | Area (um2) | Hand-wired        | Routed compact    | First layout      |
+   +==================+============+=======+============+===================+===================+===================+
+   | daxel_xorxnor2_1 | 7.20       | 15    | 27.216     | 16 sites, 29.030  | 18 sites, 32.659  | 19 sites, 34.474  |
+   +------------------+------------+-------+------------+-------------------+-------------------+-------------------+
+   | daxel_fa_1       | 11.52      | 24    | 43.546     | 24 sites, 43.546  | 27 sites, 48.989  | 29 sites, 52.618  |
+   +------------------+------------+-------+------------+-------------------+-------------------+-------------------+
+   | daxel_fa_2       | 13.92      | 29    | 52.618     |                   |                   |                   |
+   +------------------+------------+-------+------------+-------------------+-------------------+-------------------+
+   | daxel_ha_1       | 11.04      | 23    | 41.731     |                   |                   |                   |
+   +------------------+------------+-------+------------+-------------------+-------------------+-------------------+
+   | daxel_maj3_1     | 11.52      | 24    | 43.546     |                   |                   |                   |
+   +------------------+------------+-------+------------+-------------------+-------------------+-------------------+
 
 daxel_fa_1 meets its area goal of 45.4 um2 (25 sites) with one site to spare. The carry stage shares its
 columns with the CI inverter and the core, so the cell has two groups of diffusion where the routed layout
-had four, and the gates of a_n and b_n sit at the contacted minimum.
+had four, and the gates of a_n and b_n sit at the contacted minimum. daxel_xorxnor2_1 lost a site when its
+core came to share b_n with inverter B.
 
 ----------------
 5. Wiring by net
@@ -139,34 +157,40 @@ had four, and the gates of a_n and b_n sit at the contacted minimum.
 The goals bound the total wiring of a cell, and the flip row binds its core nodes. Table 3 gives the
 extracted capacitance of each named net beside the total, for the first layouts (run `signoff run
 signoff/daxel.toml --only pex` on commit 9586a47), for the routed compact layouts (run `signoff run
-signoff/daxel.toml` on commit 5668821) and for the hand-wired compact layouts (run `signoff run
-signoff/daxel.toml` of section 4). A capacitor between two nets is counted on both, so the nets add up to
-more than the total.
+signoff/daxel.toml` on commit 5668821), for the first hand-wired layouts (commit 52e8783) and for the
+redrawn layouts (run `signoff run signoff/daxel.toml` on commit 1b4ad14). A capacitor between two nets is
+counted on both, so the nets add up to more than the total.
 
 .. table:: Table 3. Extracted wiring capacitance by net (fF)
 
-   +------------------+--------+-------+----------+-----------+------+------+------+------+------+
-   | Cell             | Layout | Total | core_xor | core_xnor | a_n  | b_n  | s_n  | ci_n | co_n |
-   +==================+========+=======+==========+===========+======+======+======+======+======+
-   | daxel_xorxnor2_1 | first  | 12.05 | 4.12     | 4.87      | 2.98 | 2.93 |      |      |      |
-   |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | routed | 8.66  | 3.16     | 1.95      | 1.75 | 1.60 |      |      |      |
-   |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | hand   | 7.40  | 1.83     | 2.37      | 1.99 | 1.86 |      |      |      |
-   +------------------+--------+-------+----------+-----------+------+------+------+------+------+
-   | daxel_fa_1       | first  | 20.88 | 5.80     | 4.84      | 5.24 | 3.72 | 1.86 | 3.10 | 3.14 |
-   |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | routed | 15.03 | 3.27     | 3.28      | 2.85 | 2.50 | 1.61 | 2.02 | 1.68 |
-   |                  +--------+-------+----------+-----------+------+------+------+------+------+
-   |                  | hand   | 11.59 | 2.92     | 3.27      | 1.51 | 1.95 | 0.90 | 1.14 | 0.98 |
-   +------------------+--------+-------+----------+-----------+------+------+------+------+------+
+   +------------------+---------+-------+----------+-----------+------+------+------+------+------+
+   | Cell             | Layout  | Total | core_xor | core_xnor | a_n  | b_n  | s_n  | ci_n | co_n |
+   +==================+=========+=======+==========+===========+======+======+======+======+======+
+   | daxel_xorxnor2_1 | first   | 12.05 | 4.12     | 4.87      | 2.98 | 2.93 |      |      |      |
+   |                  +---------+-------+----------+-----------+------+------+------+------+------+
+   |                  | routed  | 8.66  | 3.16     | 1.95      | 1.75 | 1.60 |      |      |      |
+   |                  +---------+-------+----------+-----------+------+------+------+------+------+
+   |                  | hand    | 7.40  | 1.83     | 2.37      | 1.99 | 1.86 |      |      |      |
+   |                  +---------+-------+----------+-----------+------+------+------+------+------+
+   |                  | redrawn | 6.04  | 1.38     | 1.95      | 1.67 | 1.50 |      |      |      |
+   +------------------+---------+-------+----------+-----------+------+------+------+------+------+
+   | daxel_fa_1       | first   | 20.88 | 5.80     | 4.84      | 5.24 | 3.72 | 1.86 | 3.10 | 3.14 |
+   |                  +---------+-------+----------+-----------+------+------+------+------+------+
+   |                  | routed  | 15.03 | 3.27     | 3.28      | 2.85 | 2.50 | 1.61 | 2.02 | 1.68 |
+   |                  +---------+-------+----------+-----------+------+------+------+------+------+
+   |                  | hand    | 11.59 | 2.92     | 3.27      | 1.51 | 1.95 | 0.90 | 1.14 | 0.98 |
+   |                  +---------+-------+----------+-----------+------+------+------+------+------+
+   |                  | redrawn | 10.96 | 2.81     | 3.09      | 1.46 | 1.70 | 0.92 | 1.06 | 0.95 |
+   +------------------+---------+-------+----------+-----------+------+------+------+------+------+
 
-Both cells still miss their wiring goals (6.0 and 10.0 fF), and the rows stand in signoff/pending. In
-daxel_fa_1 every named net carries less than in the routed layout. Its largest couplings are now
-core_xnor and core_xor to the rails and well (0.72 and 0.64 fF) and core_xnor to core_xor (0.64 fF), where
-core_xor on P1 runs under core_xnor for about 5.9 um. In daxel_xorxnor2_1 core_xor falls by 1.3 fF while
-core_xnor, a_n and b_n rise by 0.24 to 0.42 fF, and the largest couplings of the cell are among those three
-(b_n to core_xnor 0.49 fF, a_n to b_n 0.48 fF, a_n to core_xnor 0.40 fF), whose Metal2 straps and drops
-stand side by side in the core. daxel_fa_1 has 17 pads (the three split gates take two each), of about
-0.06 fF of poly each by the extraction's area and fringe values for poly, and its 14 gates each cross the
-0.62 um channel.
+Both cells still miss their wiring goals, daxel_xorxnor2_1 by 0.04 fF (6.04 against 6.0) and daxel_fa_1 by
+0.96 fF (10.96 against 10.0), and the rows stand in signoff/pending. In daxel_xorxnor2_1 every named net
+carries less than in the first hand-wired layout. Its largest couplings are now core_xnor and a_n to VSS
+(0.49 and 0.47 fF, from the drops of core_xnor to the nMOS side and the run of a_n below the nMOS row) and
+b_n to core_xnor (0.40 fF), where core_xnor on its Metal2 track passes over b_n on P1. A bar of 0.77 um on
+pin A, kept so that the router can reach the pin, costs 0.04 fF, the whole miss. In daxel_fa_1 the core
+nodes still span about 7.3 um from the holders to the core in this column order, and what is left is
+mostly the capacitance of those runs to the substrate and the well (core_xnor to VSS 0.74 fF, core_xor to
+VDD 0.59 fF), core_xor to core_xnor where they still meet (0.58 fF) and CI in Metal2 beside the VSS rail
+(0.61 fF). In trials on this column order, sweeps of the gate pitches, pad heights and Via1 landings gained
+0.05 fF or less each, so the goal needs a new column order.

@@ -140,7 +140,7 @@ The ripple of every path is given in table 3, in ps.
    +--------------+-------------+---------------+-----------------+-----------------+-----------------+
 
 The tables of this section were made on the first layouts of daxel_fa_1 and daxel_xorxnor2_1 (commit
-37712b5). The hand-wired compact layouts give a ripple ratio of 1.351 to 1.564 (doc/datasheet.rst section 4). The worst
+37712b5). The redrawn compact layouts give a ripple ratio of 1.331 to 1.535 (doc/datasheet.rst section 4). The worst
 ripple of each adder, the ratio and the ngspice run time of each corner are given in table 4.
 kit_rca8_abc is the faster kit adder at every corner, and its slowest path is CI to S7 on the rise.
 
@@ -198,8 +198,9 @@ Where the eight-bit rise and fall differ by more than the tolerance of an edge, 
 closer to its own edge than to the other.
 
 With the hand-wired daxel_fa_1 the chain is no longer faster than the eight-bit ripple on the fall. At
-slow_1p08V_m40C the falling ripple (2108.5 ps) lies inside the tolerance of its own chain but nearer the rising chain
-(2140.6 ps), the two chains being 5.6% apart. The likely cause is bit 7, daxel_fa_2 in its first layout, which kept
+slow_1p08V_m40C the falling ripple (2108.5 ps) lay inside the tolerance of its own chain but nearer the rising chain
+(2140.6 ps), the two chains being 5.6% apart. The redrawn daxel_fa_1 (commit 1b4ad14) gives 2072.3 ps against a rising
+chain of 2094.2 ps, 5.4% apart (tests/test_rca8_delay.py). The likely cause is bit 7, daxel_fa_2 in its first layout, which kept
 its delay while the inner bits became faster; its delay was not measured apart. The test lists this as an
 expected failure wherever the chains lie closer than the sum of the two tolerances (10.5%), and still fails it
 outside that zone and for any ripple outside its band. The tolerances of table 5 are to be set again once

@@ -12,8 +12,8 @@ corners, with the typical corner reported beside them.
 daxel_fa_2, daxel_ha_1 and daxel_maj3_1 are built on the same core and keep the input inverter,
 core and holder widths that the sweep chose, so that their layouts can share its columns. Only their
 pass legs, the pull-up of daxel_ha_1 and their output inverters were swept (section 4).
-daxel_xorxnor2_1 and daxel_fa_1 now take the narrower input inverters and pMOS core legs of their
-compact layouts (section 7).
+daxel_xorxnor2_1 and daxel_fa_1 now take the narrower pMOS core legs of their compact layouts,
+daxel_xorxnor2_1 the narrower input inverters, and daxel_fa_1 wider A and B inverters (section 7).
 
 All figures in this document are schematic figures. They contain the devices' own diffusion and
 gate capacitance but no wiring capacitance, and no mismatch. The extracted figures will come from
@@ -829,7 +829,16 @@ widths were kept.
    +--------------------+-------------------------------+------+----------------+---------------+
    | Core TG            | XMPX1 XMPX2 XMPXN1 XMPXN2     | p    | 0.80           | 0.70          |
    +--------------------+-------------------------------+------+----------------+---------------+
+   | Input inverter A   | XMNA (daxel_fa_1)             | n    | 0.60           | 0.62          |
+   | of daxel_fa_1      +-------------------------------+------+----------------+---------------+
+   |                    | XMPA (daxel_fa_1)             | p    | 0.80           | 0.90          |
+   +--------------------+-------------------------------+------+----------------+---------------+
+   | Input inverter B   | XMNB (daxel_fa_1)             | n    | 0.60           | 0.72          |
+   | of daxel_fa_1      +-------------------------------+------+----------------+---------------+
+   |                    | XMPB (daxel_fa_1)             | p    | 0.80           | 0.90          |
+   +--------------------+-------------------------------+------+----------------+---------------+
 
+The input inverters of daxel_fa_1 were first narrowed with the rest and widened again in section 7.4.
 The other roles keep table 1. The schematic sweep of section 2 still selects 0.60/0.80 um for the
 input inverters and 0.80 um for the pMOS core legs, so `python3 -m daxel.sizing` now reports that
 the committed pair differs from its candidate and exits with status 1.
@@ -1068,3 +1077,83 @@ about 2.5%. With the CO inverter at 0.45/0.45 um the energy ratio would stay bel
 by only 0.001 at slow_1p08V_m40C, where the committed size keeps 0.008 of margin. The committed carry
 inverters were kept, so that the aim of 0.9 holds with that margin and the energy row of 1.0 with 10.8 to
 12.8% to spare. The case co_1.5 is the first step to take once the wiring of the core shrinks further.
+
+7.4 Input inverters of daxel_fa_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the hand-wired daxel_fa_1 the slowest flip is core_xor rising when A or B changes with CI = 1. The
+node is then charged through a core transmission gate from inverter A or B while the sum stage holds s_n
+on it and the carry stage still joins a_n to co_n. The wiring goal alone cannot close the row (about
+409 ps nominal at 10.0 fF by the slope of section 7.3), so inverters A and B were widened and the wiring
+was cut together. The CI inverter stays at 0.50/0.70 um, because it does not drive the core and is sized
+with the carry path (section 7.2). Inverter A takes its pad on B1, which caps its nMOS at 0.69 um, and
+inverter B takes its pad in the channel.
+
+Each width was run on the flip bench and on rca8_energy and rca8_delay at the four library corners before it
+was kept. Table 26 gives the nominal flip of the redrawn daxel_fa_1 (commit 1b4ad14) with its committed
+widths and with the widest that were drawn, from the command::
+
+   python3 benches/flip_study.py --corners slow_1p08V_m40C,sf_1p08V_m40C,fs_1p08V_m40C --table inverters \
+       --jobs 6 "base=" "wide=inv_n*1.111@A+B,inv_p*1.111@A+B" "core_wire0=wire*0@core_xor+core_xnor"
+
+which made 9 runs in 38 s on 8 cores. A role followed by @A+B scales only the devices of that role whose gate
+is A or B.
+
+.. table:: Table 26. Nominal flip of the redrawn daxel_fa_1 (ps)
+
+   +------------+----------------------------------------+-----------------+---------------+---------------+
+   | Case       | Edit                                   | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
+   +============+========================================+=================+===============+===============+
+   | base       | none (A 0.62/0.90 um, B 0.72/0.90 um)  | 365.5           | 280.8         | 320.8         |
+   +------------+----------------------------------------+-----------------+---------------+---------------+
+   | wide       | A 0.69/1.00 um, B 0.80/1.00 um         | 357.7           | 273.7         | 305.4         |
+   +------------+----------------------------------------+-----------------+---------------+---------------+
+   | core_wire0 | no wiring on core_xor and core_xnor    | 245.3           | 190.4         | 218.1         |
+   +------------+----------------------------------------+-----------------+---------------+---------------+
+
+Table 27 gives the energy and ripple ratios of rca8_fa over kit_rca8_abc for the same widths. The first rows
+come from the sign-off run folders of the first hand-wired layouts (commit 52e8783), with inverters A and B
+scaled by the code of benches/carry_study.py (case "ab14=a*1.4,b*1.4"). The others come from the sign-off run of
+commit 1b4ad14 (case base) and from the command below on its run folders, which made 16 runs on 8 cores::
+
+   python3 benches/carry_study.py --jobs 8 "wide=a*1.111,b*1.111" "co_1.5=co*1.5"
+
+.. table:: Table 27. Input and carry inverters of daxel_fa_1 against the energy and ripple rows
+
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   | Case                 | Ratio  | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | fast_1p32V_m40C |
+   +======================+========+===============+=================+=================+=================+
+   | first hand-wired, A  | energy | 0.881         | 0.886           | 0.892           | 0.872           |
+   | and B 0.50/0.70      |        |               |                 |                 |                 |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   |                      | ripple | 1.421         | 1.506           | 1.564           | 1.351           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   | first hand-wired, A  | energy | 0.903         | 0.908           | 0.915           | 0.891           |
+   | and B 0.70/0.98      |        |               |                 |                 |                 |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   |                      | ripple | 1.411         | 1.493           | 1.546           | 1.343           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   | redrawn, base        | energy | 0.879         | 0.884           | 0.891           | 0.868           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   |                      | ripple | 1.400         | 1.482           | 1.535           | 1.331           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   | redrawn, wide        | energy | 0.887         | 0.893           | 0.900           | 0.876           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   |                      | ripple | 1.397         | 1.478           | 1.531           | 1.329           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   | redrawn, co_1.5      | energy | 0.885         | 0.891           | 0.899           | 0.874           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+   |                      | ripple | 1.284         | 1.360           | 1.454           | 1.238           |
+   +----------------------+--------+---------------+-----------------+-----------------+-----------------+
+
+On the first hand-wired wiring, inverters A and B at 0.70/0.98 um cost 0.019 to 0.024 of the energy ratio
+and took it above 0.9 at three corners. The redrawn wiring (10.96 fF against 11.59 fF) gives part of that
+back. The wide case gains 7.8 ps of nominal flip at slow_1p08V_m40C but leaves the ratio at 0.900 there, so
+the committed widths are 0.62/0.90 um (A) and 0.72/0.90 um (B). In sign-off they give a worst flip of 384.4,
+306.0 and 337.0 ps at slow_1p08V_m40C, sf_1p08V_m40C and fs_1p08V_m40C (30 samples), so the worst sample lies
+5.2% above the nominal flip at slow_1p08V_m40C, and an energy ratio of 0.868 to 0.891. The wiring of the core
+nodes still costs 120 ps of the nominal flip (case core_wire0).
+
+The CO inverter at 0.45/0.45 um (case co_1.5) would take the ripple ratio to 1.238 to 1.454 and keep the energy
+ratio below 0.9, but by only 0.001 at slow_1p08V_m40C, so the committed CO inverter (0.30/0.30 um) was kept, as
+in section 7.3. It remains the first step to take once the wiring shrinks further.

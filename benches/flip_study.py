@@ -423,9 +423,9 @@ def parse_case(text):
                 raise StudyError(f"case {name}: {subject} is scaled twice")
             factor, at, gates = rest.partition("@")
             if at:
-                nets = [net for net in gates.split("+") if net]
-                if not nets or len(nets) != len(gates.split("+")):
-                    raise StudyError(f"case {name}: '{term}' names no gate net after @")
+                nets = gates.split("+")
+                if not all(nets):
+                    raise StudyError(f"case {name}: '{term}' names an empty gate net after @")
                 case.gates[subject] = frozenset(nets)
             case.widths[subject] = factor_of(factor, name, term)
         else:
@@ -680,8 +680,9 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="flip_study.py", description="Flip of the extracted cells with "
                                      "edited device widths and wiring, on the flip bench.")
     parser.add_argument("cases", nargs="*", metavar="NAME=EDIT,...",
-                        help=f"edits ROLE*FACTOR or ROLE*FACTOR@GATE+GATE (roles {', '.join(ROLES)}), wire*FACTOR, wire*FACTOR@NET+NET, "
-                             "wire*FACTOR@NET:NET, or schematic; NAME= alone runs the netlists as they are")
+                        help=f"edits ROLE*FACTOR or ROLE*FACTOR@GATE+GATE (roles {', '.join(ROLES)}), "
+                             "wire*FACTOR, wire*FACTOR@NET+NET, wire*FACTOR@NET:NET, or schematic; "
+                             "NAME= alone runs the netlists as they are")
     parser.add_argument("--corners", help=f"corners of signoff/daxel.limits.toml, comma separated "
                                           f"(default {CORNER})")
     parser.add_argument("--preset", choices=sorted(PRESETS),

@@ -36,12 +36,15 @@ SITES = 15
 # core_xor runs in Metal1 on the channel track from the holders to the core. Its gates need no
 # pad: a poly strap on the upper half of the channel joins the XN inverter gate to the pMOS holder
 # gate, and one contacted pad at the holder column ties that poly to the track. core_xnor runs in
-# Metal2 on HIGH from the X inverter gate to the core and drops to each terminal. b_n runs on P1 and
-# a_n in Metal2 below the nMOS row (0.72), which leaves B2 to the B pin across the core and to the
-# A pin beyond it. The two A gates are joined in poly across the channel. a_n and b_n take Metal2
-# straps where core_xor passes their columns. The pads of A, B and b_n sit as close to their rows
-# as Cnt.e allows, and the pad of the X inverter as close as M1.b from its Via1 landing to the X
-# strip allows, because the poly between a row and its pad is much of each gate's wiring.
+# Metal2 on HIGH from the X inverter gate to the core and drops to each terminal. b_n runs on P1.
+# a_n runs in Metal2 on B1 from its gate pad to the core, then over the nMOS row (1.35) to inverter
+# A, which leaves B2 to the B pin across the core and to the A pin beyond it. The run to inverter A
+# is kept away from the VSS rail and lands on the inverter strip without a drop. The two A gates
+# are joined in poly below the nMOS row, under the A pin, which extracts less than a strap across
+# the channel. a_n and b_n take Metal2 straps where core_xor passes their columns. The pads of A, B
+# and b_n sit as close to their rows as Cnt.e allows, and the pad of the X inverter as close as
+# M1.b from its Via1 landing to the X strip allows, because the poly between a row and its pad is
+# much of each gate's wiring.
 PADS = {
     "g0": {"np": [(2.66, "v")]},
     "g1": {"np": []},
@@ -88,9 +91,9 @@ WIRES = [
     Via("a_n", ("d7", 1.325), "v"),
     strip_landing("a_n", "d7"),
     Via("a_n", ("d7", 2.21), "v"),
-    Via("a_n", ("d10", 1.305), "v"),
-    Wire("a_n", "Metal2", [("g4", 0.53), ("g4", 0.72), ("d10", 0.72), ("d10", 1.305)]),
-    Wire("a_n", "Metal2", [("d7", 0.72), ("d7", 2.21)]),
+    Via("a_n", ("d10", 1.35), "v"),
+    Wire("a_n", "Metal2", [("g4", 0.53), ("d7", 0.53), ("d7", 2.21)]),
+    Wire("a_n", "Metal2", [("d7", 1.35), ("d10", 1.35)]),
     # b_n
     Wire("b_n", "Metal1", [("d5", 2.21), ("d5", 2.80), ("d9", 2.80), ("d9", 1.29)]),
     Wire("b_n", "Metal1", [("g5", 2.80), ("g5", 2.98)]),
@@ -100,7 +103,7 @@ WIRES = [
     Wire("b_n", "Metal2", [("d5", 1.325), ("d5", 2.21)]),
     # inputs
     Wire("A", "Metal1", [("g7", 0.90), (6.305, 0.90)]),
-    Wire("A", "GatPoly", [("g7", 1.75), ("g8", 1.75)]),
+    Wire("A", "GatPoly", [("g7", 0.805), ("g8", 0.805)]),
     Wire("B", "Metal1", [("g3", 0.72), ("g3", 0.90), ("g6", 0.90), ("g6", 0.82)]),
 ]
 

@@ -12,7 +12,7 @@ each output is full swing.
 --------
 
 The cells built so far are listed in table 1. The areas are those of `signoff run signoff/daxel.toml` on commit
-1b4ad14.
+ee35ad4.
 
 .. table:: Table 1. Cells
 
@@ -66,7 +66,7 @@ core_xnor, core_xor, co_n or s_n.
 -------------------------
 
 The figures below come from the swing and flip benches on the extracted layouts, in run
-`signoff run signoff/daxel.toml` on commit 1b4ad14 (eight cores, 2026-12-21). The swing is the worst difference
+`signoff run signoff/daxel.toml` on commit ee35ad4 (eight cores, 2026-12-21). The swing is the worst difference
 between a node's high and low levels, read 2 ns after each input change over every input state entered from every
 other, in percent of VDD. The flip is the time from an input edge until core_xor and core_xnor, and s_n where a
 holder carries it, settle within 10% of VDD of their rails. The flip bench walks the same states as the swing
@@ -79,7 +79,7 @@ compact layouts (commit 5668821) and the first layouts.
    +------------------+---------+-----------------+---------------+---------------+
    | Cell             | Layout  | slow_1p08V_m40C | sf_1p08V_m40C | fs_1p08V_m40C |
    +==================+=========+=================+===============+===============+
-   | daxel_xorxnor2_1 | redrawn | 281.5           | 228.4         | 260.2         |
+   | daxel_xorxnor2_1 | redrawn | 280.6           | 228.3         | 259.5         |
    |                  +---------+-----------------+---------------+---------------+
    |                  | hand    | 311.9           | 255.2         | 286.5         |
    |                  +---------+-----------------+---------------+---------------+
@@ -115,7 +115,7 @@ daxel_ha_1 and daxel_maj3_1, in their first layouts, still miss it.
 The energy of one addition in an 8-bit ripple adder of daxel_fa_1 cells (rca8_fa) is 0.868 to 0.891 times that
 of the kit's ABC-mapped adder (kit_rca8_abc), and its carry ripple 1.33 to 1.54 times, at the four library
 corners, with the cells abutted and no wiring between them (run `signoff run signoff/daxel.toml` on commit
-1b4ad14). The first hand-wired layouts gave 0.872 to 0.892 and 1.35 to 1.56, the routed compact layouts 0.942 to
+ee35ad4). The first hand-wired layouts gave 0.872 to 0.892 and 1.35 to 1.56, the routed compact layouts 0.942 to
 0.969 and 1.46 to 1.79, and the first layouts 1.149 to 1.188 and 1.75 to 2.21. Table 3 gives the figures at each
 corner.
 
@@ -136,7 +136,7 @@ corner.
 The energy row (at most 1.0) is met, and so is the ratio of 0.9 or less set for the compact layouts, by 0.009 at
 slow_1p08V_m40C. Inverters A and B were widened only as far as that aim allows (doc/sizing.rst section 7.4). The ripple stays above the 1.2 to 1.4 that the Daxel architecture (section
 4.4) expects before the alternating-carry cell. The adder of daxel_ha_1, daxel_xorxnor2_1 and daxel_maj3_1
-(rca8_hx) takes 1.645 to 1.662 times the energy of kit_rca8_abc (1.715 to 1.733 before the redraw of
+(rca8_hx) takes 1.644 to 1.661 times the energy of kit_rca8_abc (1.715 to 1.733 before the redraw of
 daxel_xorxnor2_1), because daxel_ha_1 and daxel_maj3_1 keep their first layouts. The open items of the cells are
 listed in table 4. Liberty, Verilog and the routed block follow in later steps.
 
@@ -149,9 +149,9 @@ listed in table 4. Liberty, Verilog and the routed block follow in later steps.
    |                                  | (472.2 ps) and daxel_maj3_1 (434.0 ps) in their first layouts,   |
    |                                  | against 400 ps; daxel_xorxnor2_1 and daxel_fa_1 meet it          |
    +----------------------------------+------------------------------------------------------------------+
-   | wiring goals                     | missed by all five cells: daxel_xorxnor2_1 6.04 fF and           |
-   |                                  | daxel_fa_1 10.96 fF against 6.0 and 10.0 fF, the three first-    |
-   |                                  | style cells 14.56 to 19.96 fF                                    |
+   | wiring goals                     | met by daxel_xorxnor2_1 (5.99 fF against 6.0 fF); missed by      |
+   |                                  | daxel_fa_1 (10.96 fF against 10.0 fF) and by the three first-    |
+   |                                  | style cells (14.56 to 19.96 fF against 7.5 and 10.0 fF)          |
    +----------------------------------+------------------------------------------------------------------+
    | ripple row (stretch)             | missed, 1.331 to 1.535 against 1.0                               |
    +----------------------------------+------------------------------------------------------------------+

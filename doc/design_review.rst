@@ -268,7 +268,7 @@ add one and the row that stands for it in signoff/pending. The steps are numbere
 
 The coverage of each finding is given in table 4. Finding 7 is held in full by the checks of table
 2. Finding 19 is checked by the sign-off goal, which daxel_fa_1 meets (43.5 um2, 24 sites, in run
-`signoff run signoff/daxel.toml` on commit 1b4ad14, doc/layout.rst section 4). The flip bench measures findings
+`signoff run signoff/daxel.toml` on commit ee35ad4, doc/layout.rst section 4). The flip bench measures findings
 14 and 16 after extraction. daxel_xorxnor2_1 and daxel_fa_1 now hold the limit, but the three cells in their first
 layouts miss it, so both findings stay open. .ci/run covers the budget of
 finding 4 only for the steps that exist. The rca8_energy and rca8_delay benches now measure
@@ -384,7 +384,7 @@ The first five layouts passed the drawn checks but carried about twice the wirin
 cells, so the plan gained wiring goals and the compact layout style. A review of that change found the
 faults in table 6 (Daxel design review, section 4). daxel_xorxnor2_1 and daxel_fa_1 are now drawn in the compact style (doc/layout.rst),
 wired by hand on rows at the well rules, and the figures quoted below come from run `signoff run signoff/daxel.toml` on
-commit 1b4ad14.
+commit ee35ad4.
 
 .. table:: Table 6. Findings of the review of the wiring change
 
@@ -434,7 +434,7 @@ table 7.
    +-----+--------------------------+----------+--------------------------------------+--------------------------------------+
    | 25  | daxel_fa_1 still misses  | high     | Every cell that still misses the     | flip bench and rca8_energy in run    |
    |     | the flip row after the   |          | flip row or its wiring goal is       | `signoff run signoff/daxel.toml` on  |
-   |     | reordered step 4         |          | redrawn or resized, and each change  | commit 1b4ad14; doc/sizing.rst       |
+   |     | reordered step 4         |          | redrawn or resized, and each change  | commit ee35ad4; doc/sizing.rst       |
    |     |                          |          | of widths is run on the flip bench   | section 7.4                          |
    |     |                          |          | and on rca8_energy at the four       |                                      |
    |     |                          |          | library corners before it is kept.   |                                      |

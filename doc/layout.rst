@@ -80,9 +80,10 @@ gate sits one column from inverter A. core_xor runs in Metal1 on the channel tra
 the core. Its gates take no pad of their own, because a poly strap in the upper half of the channel
 joins the gate of the XN inverter to the pMOS holder gate, and one pad at the holder column ties that
 poly to the track. core_xnor runs in Metal2 on its track at 2.75 um from the gate of the X inverter to
-the core and drops to each terminal. b_n runs on P1, and a_n in Metal2 at 0.72 um below the nMOS row,
-which leaves B2 to the Metal1 bars of the pins A and B. The two A gates are joined in poly across the
-channel. A Via1 on a lone nMOS strip of the core lands on Metal1 0.28 um wide that reaches up to M1.b
+the core and drops to each terminal. b_n runs on P1. a_n runs in Metal2 on B1 from its gate pad to the core
+and over the nMOS row at 1.35 um to inverter A, where it lands on the inverter's strip without a drop,
+which leaves B2 to the Metal1 bars of the pins A and B. The two A gates are joined in poly below the nMOS
+row, under the bar of pin A. A Via1 on a lone nMOS strip of the core lands on Metal1 0.28 um wide that reaches up to M1.b
 below the channel track, which meets M1.d with less metal than a landing turned along the row.
 
 daxel_fa_1 (24 sites) keeps the column order of its first hand-wired layout. core_xor runs in Metal1 at
@@ -126,7 +127,7 @@ column. Their wiring is written by the channel planner, daxel/layout/plan.py, wi
 -------------
 
 The sizes of the cells in the sign-off run of the present layouts (`signoff run signoff/daxel.toml` on
-commit 1b4ad14) are listed in table 2, beside those of the first hand-wired layouts (commit 52e8783), of the
+commit ee35ad4) are listed in table 2, beside those of the first hand-wired layouts (commit 52e8783), of the
 routed compact layouts and of the first layouts.
 
 .. table:: Table 2. Cell sizes
@@ -158,7 +159,7 @@ The goals bound the total wiring of a cell, and the flip row binds its core node
 extracted capacitance of each named net beside the total, for the first layouts (run `signoff run
 signoff/daxel.toml --only pex` on commit 9586a47), for the routed compact layouts (run `signoff run
 signoff/daxel.toml` on commit 5668821), for the first hand-wired layouts (commit 52e8783) and for the
-redrawn layouts (run `signoff run signoff/daxel.toml` on commit 1b4ad14). A capacitor between two nets is
+redrawn layouts (run `signoff run signoff/daxel.toml` on commit ee35ad4). A capacitor between two nets is
 counted on both, so the nets add up to more than the total.
 
 .. table:: Table 3. Extracted wiring capacitance by net (fF)
@@ -172,7 +173,7 @@ counted on both, so the nets add up to more than the total.
    |                  +---------+-------+----------+-----------+------+------+------+------+------+
    |                  | hand    | 7.40  | 1.83     | 2.37      | 1.99 | 1.86 |      |      |      |
    |                  +---------+-------+----------+-----------+------+------+------+------+------+
-   |                  | redrawn | 6.04  | 1.38     | 1.95      | 1.67 | 1.50 |      |      |      |
+   |                  | redrawn | 5.99  | 1.39     | 1.95      | 1.63 | 1.51 |      |      |      |
    +------------------+---------+-------+----------+-----------+------+------+------+------+------+
    | daxel_fa_1       | first   | 20.88 | 5.80     | 4.84      | 5.24 | 3.72 | 1.86 | 3.10 | 3.14 |
    |                  +---------+-------+----------+-----------+------+------+------+------+------+
@@ -183,14 +184,16 @@ counted on both, so the nets add up to more than the total.
    |                  | redrawn | 10.96 | 2.81     | 3.09      | 1.46 | 1.70 | 0.92 | 1.06 | 0.95 |
    +------------------+---------+-------+----------+-----------+------+------+------+------+------+
 
-Both cells still miss their wiring goals, daxel_xorxnor2_1 by 0.04 fF (6.04 against 6.0) and daxel_fa_1 by
-0.96 fF (10.96 against 10.0), and the rows stand in signoff/pending. In daxel_xorxnor2_1 every named net
-carries less than in the first hand-wired layout. Its largest couplings are now core_xnor and a_n to VSS
-(0.49 and 0.47 fF, from the drops of core_xnor to the nMOS side and the run of a_n below the nMOS row) and
-b_n to core_xnor (0.40 fF), where core_xnor on its Metal2 track passes over b_n on P1. A bar of 0.77 um on
-pin A, kept so that the router can reach the pin, costs 0.04 fF, the whole miss. In daxel_fa_1 the core
-nodes still span about 7.3 um from the holders to the core in this column order, and what is left is
-mostly the capacitance of those runs to the substrate and the well (core_xnor to VSS 0.74 fF, core_xor to
-VDD 0.59 fF), core_xor to core_xnor where they still meet (0.58 fF) and CI in Metal2 beside the VSS rail
-(0.61 fF). In trials on this column order, sweeps of the gate pitches, pad heights and Via1 landings gained
-0.05 fF or less each, so the goal needs a new column order.
+daxel_xorxnor2_1 meets its goal of 6.0 fF with 5.99 fF, a margin of 0.007 fF. Every named net carries less
+than in the first hand-wired layout. Its largest couplings are now core_xnor to VSS (from the drops of
+core_xnor to the nMOS side) and b_n to core_xnor, where core_xnor on its Metal2 track passes over b_n on P1.
+The bar of 0.77 um on pin A, kept so that the router can reach the pin, costs about 0.04 fF. daxel_fa_1
+misses its goal by 0.96 fF (10.96 against 10.0), and the row stands in signoff/pending. Its core nodes
+still span about 7.3 um from the holders to the core, and what is left is mostly the capacitance of those
+runs to the substrate and the well (core_xnor to VSS 0.74 fF, core_xor to VDD 0.59 fF), core_xor to
+core_xnor where they still meet (0.58 fF) and CI in Metal2 beside the VSS rail (0.61 fF). In trials on
+this column order, sweeps of the gate pitches, pad heights and Via1 landings gained 0.05 fF or less each.
+Two other column orders were wired in trials and came out higher, one with the output inverters together
+at the left (12.47 fF, with drc errors left) and one with the CO inverter at the right end (11.35 fF).
+Every order that brings the holders, the sum stage, the carry gates and the core together sends co_n, ci_n
+or CI on a run of 4 to 6 um, so the goal needs more than a new column order.

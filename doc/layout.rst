@@ -75,16 +75,16 @@ close to their rows as Cnt.e allows, drops stand aside from the columns they pas
 core node is kept off the Metal1 of the other. Each gate takes at most one pad, and a split gate one
 pad on each side, unless poly joins it to a gate of its own net.
 
-In daxel_xorxnor2_1 (15 sites) the core starts on b_n, which it shares with input inverter B, and its A
-gate sits one column from inverter A. core_xor runs in Metal1 on the channel track from the holders to
-the core. Its gates take no pad of their own, because a poly strap in the upper half of the channel
-joins the gate of the XN inverter to the pMOS holder gate, and one pad at the holder column ties that
-poly to the track. core_xnor runs in Metal2 on its track at 2.75 um from the gate of the X inverter to
-the core and drops to each terminal. b_n runs on P1. a_n runs in Metal2 on B1 from its gate pad to the core
-and over the nMOS row at 1.35 um to inverter A, where it lands on the inverter's strip without a drop,
-which leaves B2 to the Metal1 bars of the pins A and B. The two A gates are joined in poly below the nMOS
-row, under the bar of pin A. A Via1 on a lone nMOS strip of the core lands on Metal1 0.28 um wide that reaches up to M1.b
-below the channel track, which meets M1.d with less metal than a landing turned along the row.
+In daxel_xorxnor2_1 (15 sites) the core starts on b_n, which it shares with input inverter B, and its A gate
+sits one column from inverter A. core_xor runs in Metal1 on the channel track from the holders to the core.
+Its gates take no pad of their own, because a poly strap in the upper half of the channel joins the gate of
+the XN inverter to the pMOS holder gate, and one pad at the holder column ties that poly to the track.
+core_xnor runs in Metal2 on its track at 2.75 um from the gate of the X inverter to the core and drops to
+each terminal. b_n runs on P1. a_n runs in Metal2 on B1 from its gate pad to the core and over the nMOS row
+at 1.35 um to inverter A, where it lands on the inverter's strip without a drop, which leaves B2 to the
+Metal1 bars of the pins A and B. The two A gates are joined in poly below the nMOS row, under the bar of pin
+A. A Via1 on a lone nMOS strip of the core lands on Metal1 0.28 um wide that reaches up to M1.b below the
+channel track, which meets M1.d with less metal than a landing turned along the row.
 
 daxel_fa_1 (24 sites) keeps the column order of its first hand-wired layout. core_xor runs in Metal1 at
 2.70 um from the holders across the sum and carry stages to the core and takes the channel track only to

@@ -1083,9 +1083,10 @@ inverters were kept, so that the aim of 0.9 holds with that margin and the energ
 
 In the hand-wired daxel_fa_1 the slowest flip is core_xor rising when A or B changes with CI = 1. The
 node is then charged through a core transmission gate from inverter A or B while the sum stage holds s_n
-on it and the carry stage still joins a_n to co_n. The wiring goal alone cannot close the row (about
-409 ps nominal at 10.0 fF by the slope of section 7.3), so inverters A and B were widened and the wiring
-was cut together. The CI inverter stays at 0.50/0.70 um, because it does not drive the core and is sized
+on it and the carry stage still joins a_n to co_n. The wiring goal alone cannot close the row. Case
+core_wire0 of table 23 puts the wiring of the two core nodes (6.2 fF over both) at 143 ps of nominal flip,
+about 23 ps a femtofarad, so even if the 1.6 fF down to the goal all came off the core nodes, the flip
+would stay near 400 ps nominal. Inverters A and B were therefore widened and the wiring cut together. The CI inverter stays at 0.50/0.70 um, because it does not drive the core and is sized
 with the carry path (section 7.2). Inverter A takes its pad on B1, which caps its nMOS at 0.69 um, and
 inverter B takes its pad in the channel.
 

@@ -70,9 +70,10 @@ The figures below come from the swing and flip benches on the extracted layouts,
 between a node's high and low levels, read 2 ns after each input change over every input state entered from every
 other, in percent of VDD. The flip is the time from an input edge until core_xor and core_xnor, and s_n where a
 holder carries it, settle within 10% of VDD of their rails. The flip bench walks the same states as the swing
-bench, each held for 1 ns, and a node that is still outside its band at the end of a state counts as a miss. The
-worst of 30 mismatch samples is given in table 2, beside the first hand-wired layouts (commit 52e8783), the routed
-compact layouts (commit 5668821) and the first layouts.
+bench, each held for 1 ns, and a node that is still outside its band at the end of a state counts as a miss. Every
+input is driven from an ideal source with a 50 ps ramp and no driver cell, and every output is loaded with 5 fF.
+The worst of 30 mismatch samples is given in table 2, beside the first hand-wired layouts (commit 52e8783), the
+routed compact layouts (commit 5668821) and the first layouts.
 
 .. table:: Table 2. Worst flip (ps) over 30 samples, limit 400 ps
 
@@ -103,10 +104,12 @@ compact layouts (commit 5668821) and the first layouts.
    +------------------+---------+-----------------+---------------+---------------+
 
 Every cell keeps a swing of at least 99.999% on its core nodes and 100% on its outputs at all six corners.
-daxel_xorxnor2_1 and daxel_fa_1 hold the flip limit at all three corners, daxel_fa_1 by 15.6 ps at
-slow_1p08V_m40C. Its A and B inverters were widened to 0.62/0.90 and 0.72/0.90 um for it (doc/sizing.rst section
-7.4), and its wiring fell from 11.59 to 10.96 fF. The flip row stays open in signoff/pending because daxel_fa_2,
-daxel_ha_1 and daxel_maj3_1, in their first layouts, still miss it.
+daxel_xorxnor2_1 and daxel_fa_1 hold the flip limit at all three corners on these edges, daxel_fa_1 by 15.6 ps
+at slow_1p08V_m40C. A slower input edge lengthens the flip. daxel_fa_1 misses the limit at slow_1p08V_m40C when
+the kit's sg13g2_buf_1 drives A and B, and so does daxel_xorxnor2_1 as the sum XOR of rca8_hx, whose B input
+takes the carry of daxel_maj3_1. The A and B inverters of daxel_fa_1 were widened to 0.62/0.90 and 0.72/0.90 um
+to meet the limit (doc/sizing.rst section 7.4), and its wiring fell from 11.59 to 10.96 fF. The flip row stays
+open in signoff/pending because daxel_fa_2, daxel_ha_1 and daxel_maj3_1, in their first layouts, still miss it.
 
 ---------
 4. Status
@@ -147,7 +150,8 @@ listed in table 4. Liberty, Verilog and the routed block follow in later steps.
    +==================================+==================================================================+
    | flip row                         | missed at slow_1p08V_m40C by daxel_fa_2 (594.5 ps), daxel_ha_1   |
    |                                  | (472.2 ps) and daxel_maj3_1 (434.0 ps) in their first layouts,   |
-   |                                  | against 400 ps; daxel_xorxnor2_1 and daxel_fa_1 meet it          |
+   |                                  | against 400 ps; daxel_xorxnor2_1 and daxel_fa_1 meet it on 50 ps |
+   |                                  | input edges (section 3)                                          |
    +----------------------------------+------------------------------------------------------------------+
    | wiring goals                     | met by daxel_xorxnor2_1 (5.99 fF against 6.0 fF); missed by      |
    |                                  | daxel_fa_1 (10.96 fF against 10.0 fF) and by the three first-    |
